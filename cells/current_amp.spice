@@ -1,0 +1,52 @@
+* class-ab current amplifier with mirrored outputs
+
+.subckt current_amp in ref ibias vdd vss gp gn cg=1
+
+* bias mirrors, 2 ua units
+xpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* common-gate input and its replica
+* one replica finger at 2 ua sets the density of the cg fingers at 6 ua each
+xp5 c5 c5 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn5 c5 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcg gn c5 in in sky130_fd_pr__pfet_01v8_lvt w={6*cg} l=1 nf={3*cg} ad={0.58*cg} as={0.87*cg} pd={4.6*cg} ps={6.9*cg}
+xp13 in ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6*cg} l=2 nf={3*cg} ad={0.87*cg} as={0.87*cg} pd={6.9*cg} ps={6.9*cg}
+
+* gate line loads
+xpl gp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
+xnl gn nbias vss vss sky130_fd_pr__nfet_01v8 w={3*cg+2} l=2 nf={3*cg+2} ad=0.9 as=0.9 pd=7 ps=7
+
+* floating class-ab control
+xcp gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xcn gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* translinear references, half the x-stage width
+xd1 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xd2 vbp vbp vbpm vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnvp vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn1 vbnm vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdn2 vbn vbn vbnm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpvn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* x stage, one output unit
+xp0 in gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=2 ad=0.35 as=0.7 pd=2.98 ps=5.96
+xn0 in gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=2 ad=0.15 as=0.3 pd=1.58 ps=3.16
+.ends
+
+* inverting output, nf fingers of half a unit each
+.subckt ca_out_inv out gp gn vdd vss nf=2 wf=1
+xp out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=0.5 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xn out gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={0.5*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+.ends
+
+* non-inverting output through one more mirror
+.subckt ca_out_ninv out gp gn vdd vss nf=2 wf=1
+xp a gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=0.5 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xna a a vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xnb out a vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xn b gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={0.5*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xpa b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=1 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=1 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+.ends
