@@ -10,12 +10,17 @@ TONE = 3e6
 SAMPLES_PER_PERIOD = 512
 MINIMUM_SAMPLES_PER_PERIOD = 20
 
+# linear resampling scales harmonic k by sinc^2(k h / T), so a step h of T/100 keeps the ninth within 3%
+HARMONIC_SAMPLES_PER_PERIOD = 100
+OUTPUTS = ["v(out_i)", "v(out_q)"]
+OUTPUTS_AC = ["v(out_i)", "v(out_i)", "v(out_q)", "v(out_q)"]
+
 
 class MeasureError(Exception):
     pass
 
 
-def read_table(path, scale, columns):
+def read_table(path, scale, columns, vectors=None):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing file")
@@ -36,6 +41,8 @@ def read_table(path, scale, columns):
         raise MeasureError(f"{path}: header starts with {names[0]!r}, expected {scale!r}")
     if len(names) != columns:
         raise MeasureError(f"{path}: header has {len(names)} columns, expected {columns}")
+    if vectors is not None and [name.lower() for name in names[1:]] != list(vectors):
+        raise MeasureError(f"{path}: header names {' '.join(names[1:])}, expected {' '.join(vectors)}")
 
     rows = []
     for number, line in lines[1:]:
@@ -62,6 +69,23 @@ def complex_column(data, index):
     return data[:, index] + 1j * data[:, index + 1]
 
 
+def read_ac(path):
+    data = read_table(path, "frequency", 5, OUTPUTS_AC)
+    return data[:, 0], complex_column(data, 1), complex_column(data, 3)
+
+
+def read_noise(path):
+    data = read_table(path, "frequency", 2, ["onoise_spectrum"])
+    if np.any(data[:, 1] < 0):
+        raise MeasureError(f"{path}: negative noise density")
+    return data[:, 0], data[:, 1]
+
+
+def read_transient(path):
+    data = read_table(path, "time", 3, OUTPUTS)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
 def same_grid(reference, other, description):
     if len(reference) != len(other) or not np.allclose(reference, other, rtol=1e-9, atol=0):
         raise MeasureError(f"{description}: frequency grids differ")
@@ -75,14 +99,14 @@ def value_at(abscissa, ordinate, at, description):
     return float(np.interp(at, abscissa, ordinate))
 
 
-def whole_periods(time, signals, periods, description):
+def whole_periods(time, signals, periods, description, samples=MINIMUM_SAMPLES_PER_PERIOD):
     period = 1 / TONE
     start = time[-1] - periods * period
     if start < time[0]:
         raise MeasureError(f"{description}: the run is shorter than {periods} periods of 3 MHz")
     used = time >= start - period
-    if np.max(np.diff(time[used])) > period / MINIMUM_SAMPLES_PER_PERIOD:
-        raise MeasureError(f"{description}: time step too coarse for the harmonics of 3 MHz")
+    if np.max(np.diff(time[used])) > period / samples:
+        raise MeasureError(f"{description}: time step too coarse, above 1/{samples} of a 3 MHz period")
 
     # resample onto a grid locked to 3 MHz, so the window holds whole periods whatever the step
     grid = start + np.arange(periods * SAMPLES_PER_PERIOD) * (period / SAMPLES_PER_PERIOD)

@@ -1,0 +1,169 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.linearity import measure, run_distortion
+from measure.spicedata import MeasureError
+
+TONE = 3e6
+PERIOD = 1 / TONE
+LOAD = 2000.0
+
+
+def tone(amplitude_ua, harmonics, periods=10.4, step=PERIOD / 200, quadrature=False):
+    time = np.arange(0, periods * PERIOD, step)
+    phase = 2 * math.pi * TONE * time + 0.4 - (math.pi / 2 if quadrature else 0)
+    signal = np.cos(phase)
+    for order, size in harmonics.items():
+        signal += size * np.cos(order * phase + 0.3 * order)
+
+    # a large start-up transient that must stay out of the measured window
+    signal += 0.5 * np.exp(-time / (0.3 * PERIOD)) * np.cos(2 * phase)
+    return time, 0.9 + LOAD * amplitude_ua * 1e-6 * signal
+
+
+def split(thd):
+    return {2: 0.6 * thd, 3: 0.8 * thd}
+
+
+def write_run(spice, directory, index, amplitude, thd_i, thd_q, **options):
+    time, out_i = tone(amplitude, split(thd_i), **options)
+    _, out_q = tone(amplitude, split(thd_q), quadrature=True, **options)
+    spice.transient(directory / f"lin_{index}.txt", time, out_i, out_q)
+
+
+def write_sweep(spice, directory, amplitudes, law_i, law_q):
+    lines = [f"{index} {amplitude:g}" for index, amplitude in enumerate(amplitudes, start=1)]
+    (directory / "amplitudes.txt").write_text("\n".join(lines) + "\n")
+    for index, amplitude in enumerate(amplitudes, start=1):
+        write_run(spice, directory, index, amplitude, law_i(amplitude), law_q(amplitude))
+
+
+def square_law(amplitude):
+    return 1e-3 * amplitude**2
+
+
+def half_square_law(amplitude):
+    return 0.5e-3 * amplitude**2
+
+
+@pytest.mark.parametrize("law_i, law_q", [(square_law, half_square_law), (half_square_law, square_law)])
+def test_one_percent_point_takes_the_worse_output(spice, tmp_path, law_i, law_q):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0, 10.0], law_i, law_q)
+    result = dict(measure(tmp_path))
+    assert list(result) == ["in_1pct_ua", "thd_pct_at_5ua"]
+    assert result["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
+    assert result["thd_pct_at_5ua"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_known_distortion(spice, tmp_path):
+    write_run(spice, tmp_path, 1, 5.0, 0.004, 0.001)
+    assert run_distortion(tmp_path / "lin_1.txt") == pytest.approx(0.004, rel=1e-3)
+
+
+def test_harmonics_two_to_nine_only(spice, tmp_path):
+    time, out_i = tone(5.0, {9: 0.01, 10: 0.05}, step=PERIOD / 400)
+    spice.transient(tmp_path / "lin_1.txt", time, out_i, out_i)
+    assert run_distortion(tmp_path / "lin_1.txt") == pytest.approx(0.01, rel=3e-3)
+
+
+def test_uneven_time_step(spice, tmp_path):
+    generator = np.random.default_rng(7)
+    steps = generator.uniform(0.2, 1.0, 4000) * PERIOD / 200
+    time = np.concatenate(([0], np.cumsum(steps)))
+    time = time[time < 10.4 * PERIOD]
+    phase = 2 * math.pi * TONE * time
+    out_i = 0.9 + 0.01 * (np.cos(phase) + 0.005 * np.cos(2 * phase))
+    spice.transient(tmp_path / "lin_1.txt", time, out_i, out_i)
+    assert run_distortion(tmp_path / "lin_1.txt") == pytest.approx(0.005, rel=2e-2)
+
+
+def test_stays_below_one_percent(spice, tmp_path, capsys):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 3.0], square_law, half_square_law)
+    result = dict(measure(tmp_path))
+    assert result == {"in_1pct_ua": pytest.approx(3.0)}
+    assert "lower bound" in capsys.readouterr().err
+
+
+def test_over_one_percent_at_the_smallest_amplitude_fails(spice, tmp_path):
+    write_sweep(spice, tmp_path, [4.0, 8.0], square_law, half_square_law)
+    with pytest.raises(MeasureError, match="already at the smallest amplitude"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no amplitudes"),
+    ("1 2\n2 1\n", "do not increase"),
+    ("1 2\n3 4\n", "run 3, expected 2"),
+    ("1 two\n", "not a run number"),
+    ("1 2 3\n", "3 fields"),
+    ("1 nan\n", "not a positive number"),
+    ("1 -2\n", "not a positive number"),
+])
+def test_garbled_amplitudes_fail(tmp_path, text, message):
+    (tmp_path / "amplitudes.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure(tmp_path)
+
+
+def test_header_line_is_accepted(spice, tmp_path):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0], square_law, square_law)
+    text = (tmp_path / "amplitudes.txt").read_text()
+    (tmp_path / "amplitudes.txt").write_text("n amplitude_ua\n" + text)
+    assert dict(measure(tmp_path))["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
+
+
+def test_missing_run_fails(spice, tmp_path):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0], square_law, square_law)
+    (tmp_path / "lin_2.txt").unlink()
+    with pytest.raises(MeasureError, match="lin_2.txt: missing file"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"periods": 7.5}, "holds 3 periods"),
+    ({"step": PERIOD / 90}, "too coarse"),
+])
+def test_unusable_run_fails(spice, tmp_path, options, message):
+    write_run(spice, tmp_path, 1, 5.0, 0.001, 0.001, **options)
+    with pytest.raises(MeasureError, match=message):
+        run_distortion(tmp_path / "lin_1.txt")
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("empty", "empty file"),
+    ("text", "not a number"),
+    ("nan", "NaN"),
+    ("columns", "columns, expected 3"),
+    ("swapped", "header names"),
+])
+def test_damaged_run_fails(spice, tmp_path, damage, message):
+    write_run(spice, tmp_path, 1, 5.0, 0.001, 0.001)
+    path = tmp_path / "lin_1.txt"
+    lines = path.read_text().splitlines()
+    if damage == "empty":
+        lines = []
+    elif damage == "text":
+        lines[500] = " simulation was interrupted"
+    elif damage == "nan":
+        lines[500] = " ".join(lines[500].split()[:2] + ["-nan"])
+    elif damage == "columns":
+        lines[500] = " ".join(lines[500].split()[:2])
+    elif damage == "swapped":
+        lines[0] = " time v(out_q) v(out_i)"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        run_distortion(path)
+
+
+def test_command_line(spice, tmp_path, module, parse):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0, 10.0], square_law, square_law)
+    result = module("linearity", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
+
+    (tmp_path / "lin_4.txt").write_text("")
+    result = module("linearity", tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.count("\n") == 1 and "lin_4.txt: empty file" in result.stderr
