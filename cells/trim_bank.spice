@@ -2,14 +2,14 @@
 
 .subckt trim_bank node vss b0 b1 b2
 
-* one unit of 1.09 pf, repeated for the upper bits so they ratio
-xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xc1a node bottom1 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xc1b node bottom1 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xc2a node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xc2b node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xc2c node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xc2d node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+* one unit of 1.07 pf, repeated for the upper bits so they ratio
+xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xc1a node bottom1 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xc1b node bottom1 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xc2a node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xc2b node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xc2c node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xc2d node bottom2 sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
 
 * switches
 * two 2 um fingers per unit keep ron c equal across bits, 0.35 ns at ss_hot
