@@ -1,0 +1,49 @@
+* mid-rail reference
+
+.subckt midrail_ref vdd vss ibias vcm
+
+* bias mirrors, 2 ua units as in current_amp
+xpb ibias ibias spb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpb spb vdd vss sky130_fd_pr__res_high_po w=0.35 l=107.6
+xpn nd ibias spn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpn spn vdd vss sky130_fd_pr__res_high_po w=0.35 l=107.6
+xnd nd nd snd vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnd snd vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
+
+* divider, 2 ua, filtered near 90 khz
+xr1 vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=485
+xr2 vdiv vss vss sky130_fd_pr__res_high_po w=0.35 l=485
+xcd vss vdiv vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* error amplifier, 1 ua tail
+* the follower alone is off by vsg_p - vgs_n, up to 170 mv at ff_hot, so it is
+* closed in a slow loop that holds vcm within a few mv of the divider
+xnt tail nd snt vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnt snt vss vss sky130_fd_pr__res_high_po w=0.35 l=215
+xa1 m vdiv tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2 g vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xam m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xag g m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcg vss g vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* level shifters
+xps na ibias sps vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrps sps vdd vss sky130_fd_pr__res_high_po w=0.35 l=107.6
+xpi vss g na vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xni vdd g nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns nb nd sns vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
+
+* class-ab output
+* wide and short so that na stays below vdd at ss_cold with 12 ua drawn
+xno vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.06 pd=27.5 ps=32.1
+xpo vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.06 pd=27.5 ps=32.1
+
+* output filter, 4 kohm and 40 pf
+* the resistor sits inside the loop, so its 50 mv drop is taken out, and it
+* keeps the follower noise out of the band
+xro vo vcm vss sky130_fd_pr__res_high_po w=1 l=12.3
+xcv vcm vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcvm vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=20 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xcvn vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=20 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+.ends
