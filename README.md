@@ -1,0 +1,96 @@
+# cadbiquad
+
+cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a Bluetooth LE microcontroller, on SKY130 with one 1.7 to 1.9 V supply. It passes a band 1 MHz wide centred on +3 MHz and rejects the image at -3 MHz. It is a current-amplifier complex biquad: each of the I and Q paths is a loop of two integrators, and the two loops are cross-coupled with a gain of 6 so that the poles sit at +3 MHz only. Every integrator is a node with a MIM capacitor and a trim bank, read through a res_high_po resistor into the low-impedance input of a class-AB current amplifier (CA), whose mirrored outputs return scaled copies of the current into the integrator nodes.
+
+```
+            in_i --> [in_i  x4] --> N1I --R--> [ca1_i] --> N1I (-0.414), N2I (+1), N1Q (+6)
+            in_q --> [in_q  x4] --> N1Q --R--> [ca1_q] --> N1Q (-0.414), N2Q (+1), N1I (-6)
+                                    N2I --R--> [ca2_i] --> N2I (+1), N1I (-1), N2Q (+6), out_i (+0.25)
+                                    N2Q --R--> [ca2_q] --> N2Q (+1), N1Q (-1), N2I (-6), out_q (+0.25)
+
+  bias_gen --> 2 uA to every CA and to midrail_ref      midrail_ref --> vcm (every CA's ref)
+  trim[2:0] --> the four trim banks, one on each of N1I N1Q N2I N2Q
+```
+
+## Results
+
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` on the schematic of every block (no block is drawn yet). The run is written to build/signoff/cadbiquad/spec/values.csv. Rows marked open stand in signoff/pending with their reason.
+
+| row | limit | tt | worst | where | status |
+|---|---|---|---|---|---|
+| image rejection at 3 MHz | at least 35 dB | 42.1 dB | 34.2 dB | ff_hot | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 18.2 dB | sample 26 | open |
+| centre frequency after trim | 2.79 to 3.21 MHz | 2.966 MHz | 3.085 MHz | ss_cold | met |
+| attenuation at +5 MHz | at least 20 dB | 27.3 dB | 24.6 dB | ff_hot | met |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 34.3 dB | 31.4 dB | ff_hot | met |
+| largest trim step | at most 12% | 11.76% | 11.76% | ss_cold | met |
+| trim cover of 3 MHz | at least 0% | 26.5% | 1.45% | ff_cold | met |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.27 nA | 7.30 nA | ff_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | not measured | | | open |
+| supply power, idle | at most 0.8 mW | 0.707 mW | | tt only | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 45.1 dB | 40.9 dB | ss_cold | met |
+| phase margin of every CA loop | at least 55 deg | | 68.5 deg | ff_cold | met |
+| bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.39 uA | ss_cold | met |
+| model against transistors | at most 3% | | | | open, no model yet |
+
+THD is already 2.0% at the smallest amplitude that the linearity bench applies (2 uA peak at tt and 1.7 V), so no 1% crossing exists to report. The noise with the bench's own source and load resistors counted is 5.91 nA at tt. The trim search picks codes 3, 1, 5, 0 and 7 at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+
+![response at tt](doc/response_tt.png)
+
+![trim codes at tt](doc/trim_tt.png)
+
+The plots are drawn by `python3 doc/plots.py build/signoff/cadbiquad/spec/response/tt` from the same run.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| in_i, in_q | input | quadrature signal currents, held at vcm by the input CAs; a positive frequency has Q lagging I by 90 degrees |
+| out_i, out_q | output | output currents, a quarter of the current sensed by ca2_i and ca2_q |
+| vcm | output | mid-rail reference for the CAs, brought out for reference only |
+| trim0, trim1, trim2 | input | static trim code, 1 at vdd; each step adds 1.07 pF to every integrator node |
+
+No signal current may return through vcm. The source and the load of the filter return to a mid-rail of the system, because a current through vcm enters all four integrator nodes alike and converts the image into the passband.
+
+## Blocks
+
+| cell | content |
+|---|---|
+| current_amp | common-gate pfet_01v8_lvt input held at ref by a replica, floating class-AB control of the X stage, gate lines gp and gn for the output copies, degenerated and low-passed bias mirrors |
+| ca_out_inv, ca_out_ninv | output copies on the gate lines, inverting directly and non-inverting through one more mirror |
+| bias_gen | beta multiplier (k = 4) with a res_high_po resistor and an lvt diode start-up, seven 2 uA sinks |
+| midrail_ref | res_high_po divider, MOS-capacitor filter, error amplifier around a class-AB follower, 4 kOhm and 40 pF output filter |
+| trim_bank | 1, 2 and 4 units of 1.07 pF cap_mim_m3_1, each switched to vss by an NMOS |
+| integrator_core | ca1_i and ca1_q with their R, C and trim banks, the block to be drawn |
+| complex_biquad | the whole IP with estimated wire loads |
+
+The operating point of every branch at ss_cold and ff_hot is in doc/headroom.rst.
+
+## Changes from the original design
+
+The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitors. This version differs as follows.
+
+| change | reason |
+|---|---|
+| single 1.8 V supply with a mid-rail vcm from midrail_ref | one supply in the microcontroller |
+| R = 24 kOhm (res_high_po, 2.85 um wide), C = 9.2 pF MIM plus trim and parasitics | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread |
+| input gain of 4 | divides the noise of every later CA and R by 4 at the input |
+| class-AB CAs with a common-gate input and a replica | swing of many times the quiescent current with 2.5 uA per output unit |
+| 3-bit trim of the integrating capacitors | the RC product spreads by 1.85 over process and temperature |
+| constant-gm bias from the same poly as R | the CA bandwidth, and the lag that it adds, track 1/(R C) |
+
+## Commands
+
+    make            # every bench at typical through signoff sim, and the figures it printed
+    make test       # the measurement tests, signoff run on each configuration in signoff/, and signoff/pending
+
+`.ci/run` installs what these need and calls `make test` with an empty HOME.
+
+The sign-off is the `signoff` command, a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan and in this design, with the run that covers each.
+- doc/headroom.rst: operating points at the headroom corners.
+- doc/notes/: the design failures met so far, with cause and fix.
