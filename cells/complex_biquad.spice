@@ -26,7 +26,8 @@ xt2_i n2i vss trim0 trim1 trim2 trim_bank
 xca2_i x2i vcm ib4 vdd vss gp2i gn2i current_amp cg=1
 xca2_i_1 n2i gp2i gn2i vdd vss ca_out_ninv nf=2
 xca2_i_m n1i gp2i gn2i vdd vss ca_out_inv nf=2
-xca2_i_6 n2q gp2i gn2i vdd vss ca_out_ninv nf=12
+* the non-inverting copy is 6% narrow to match the inverting one
+xca2_i_6 n2q gp2i gn2i vdd vss ca_out_ninv nf=12 wf=0.94
 xca2_i_o out_i gp2i gn2i vdd vss ca_out_ninv nf=1 wf=0.5
 
 * second integrator, q path

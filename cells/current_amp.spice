@@ -60,11 +60,13 @@ xn out gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={0.5*max
 .ends
 
 * non-inverting output through one more mirror
+* the mirror length trades its lag against the gain error from its diode voltage,
+* which differs from vcm; 0.75 um with the +-6 copies 6% narrower balances both
 .subckt ca_out_ninv out gp gn vdd vss nf=2 wf=1
 xp a gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=0.5 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
-xna a a vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={1.5*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
-xnb out a vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={1.5*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xna a a vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={0.75*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xnb out a vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={0.75*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
 xn b gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,0.5*wf)*nf} l={0.5*max(0.42,0.5*wf)/(0.5*wf)} nf={nf} ad={0.15*nf/2+0.1} as={0.15*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
-xpa b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=1.5 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=1.5 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xpa b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=0.75 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*wf*nf} l=0.75 nf={nf} ad={0.35*wf*nf/2+0.1} as={0.35*wf*nf/2+0.1} pd={1.5*nf+1} ps={1.5*nf+1}
 .ends

@@ -9,7 +9,8 @@ xt1_i n1i vss trim0 trim1 trim2 trim_bank
 xca1_i x1i vcm ib_i vdd vss gp1i gn1i current_amp cg=1
 xca1_i_d n1i gp1i gn1i vdd vss ca_out_inv nf=1 wf=0.828
 xca1_i_1 n2i gp1i gn1i vdd vss ca_out_ninv nf=2
-xca1_i_6 n1q gp1i gn1i vdd vss ca_out_ninv nf=12
+* the non-inverting copy is 6% narrow to match the inverting one
+xca1_i_6 n1q gp1i gn1i vdd vss ca_out_ninv nf=12 wf=0.94
 
 * q path
 xr1_q n1q x1q vss sky130_fd_pr__res_high_po w=2.85 l=211
