@@ -35,18 +35,20 @@ rb2 d2 trim2 1k
 .control
 set wr_singlescale
 set wr_vecnames
-echo "1 2" > amplitudes.txt
-echo "2 4" >> amplitudes.txt
-echo "3 5" >> amplitudes.txt
-echo "4 6" >> amplitudes.txt
-echo "5 8" >> amplitudes.txt
-echo "6 10" >> amplitudes.txt
-echo "7 13" >> amplitudes.txt
-echo "8 16" >> amplitudes.txt
+echo "1 0.5" > amplitudes.txt
+echo "2 1" >> amplitudes.txt
+echo "3 2" >> amplitudes.txt
+echo "4 4" >> amplitudes.txt
+echo "5 5" >> amplitudes.txt
+echo "6 6" >> amplitudes.txt
+echo "7 8" >> amplitudes.txt
+echo "8 10" >> amplitudes.txt
+echo "9 13" >> amplitudes.txt
+echo "10 16" >> amplitudes.txt
 setplot const
-compose amplitudes values 2 4 5 6 8 10 13 16
+compose amplitudes values 0.5 1 2 4 5 6 8 10 13 16
 let index = 0
-while index < 8
+while index < 10
   let amp = amplitudes[index] * 1e-6
   alterparam amp = $&amp
   reset
