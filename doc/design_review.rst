@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and the design was reviewed again as it was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/cadbiquad.toml`` on the schematic unless the row names another run.
+The plan was reviewed before design by working concrete cases through it, and the design was reviewed again as it was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/cadbiquad.toml`` as ``.ci/run`` ran it on a clean clone of commit 128de7e, on the schematic, unless the row names another run.
 
 Findings on the plan
 --------------------
@@ -19,47 +19,47 @@ Findings on the plan
      - Every X follows vcm while the capacitors go to vss, so signal current through vcm enters all four nodes alike and converts the image into the passband (22 to 24 dB IRR at 500 Ohm).
      - blocks IRR and separation
      - Every bench returns its source and load to its own mid-rail source. The pin table states that no signal current may return through vcm.
-     - every response and separation run. IRR 42.1 dB at tt, separation 40.9 dB at worst (ss_cold).
+     - every response and separation run. IRR 43.2 dB at tt, separation 37.4 dB at worst (ss_cold).
    * - 2
      - A class-AB input with a mirror diode in the follower's drain does not fit in 1.7 V at -40 C.
      - blocks every row at ss_cold
      - Common-gate pfet_01v8_lvt input folded against a bias source, lvt class-AB control, no diode in a follower's drain.
-     - doc/headroom.rst. Every CA signal branch keeps at least 0.17 V of margin at ss_cold. The replica sink is 34 mV short, which is listed there.
+     - doc/headroom.rst (headroom bench). Every CA signal branch keeps at least 0.17 V of margin at ss_cold. The replica sink is 34 mV short at ss_cold and the gp line load 0.28 V short at ff_hot, which are listed there.
    * - 3
      - CA lag times the cross-coupling gain of 6 is a negative damping that narrows the band and raises the swing.
      - blocks linearity and the shape of the response
-     - Constant-gm bias from the same poly as R, so the CA bandwidth tracks 1/(R C). The lead resistor in series with each C is not built yet.
-     - response prints bandwidth_mhz and gain_db: 0.84 MHz and +2.3 dB at tt, so the damping is still short of nominal. Linearity stays open.
+     - Constant-gm bias from the same poly as R, so the CA bandwidth tracks 1/(R C). The lead resistor in series with each C is not built: the damping that the CAs leave is short of nominal but within the budget of 0.15 a node, and a trial of 195 Ohm (res_high_po 10 um wide and 6 um long) in a working copy of the cells, through the response bench at tt, widened the band from 0.84 to 0.90 MHz but cost 1.8 dB of IRR and 2.3 dB of attenuation at +5 MHz.
+     - response prints bandwidth_mhz and gain_db: 0.86 MHz and +1.9 dB at tt. Linearity stays open.
    * - 4
      - Branch output conductance against 1/R costs gain and attenuation at +5 MHz.
      - degrades attenuation_5mhz
      - Counted with finding 3.
-     - attenuation at +5 MHz is 24.6 dB at worst (ff_hot).
+     - attenuation at +5 MHz is 23.4 dB at worst (ff_hot).
    * - 5
      - Gate-line speed, matching and power do not close together.
      - blocks power or IRR with mismatch
      - Short devices on every branch, compensation of the gate lines of the input CAs.
-     - power 0.707 mW at tt. IRR with mismatch is open at 18.2 dB (see the findings on the design).
+     - power 0.709 mW at tt. IRR with mismatch is open at 19.0 dB (see the findings on the design).
    * - 6
      - The +6 and -6 cross-couplings differ by one mirror stage.
      - blocks IRR
-     - The mirrors of the non-inverting outputs use L = 1.5 um, which balances the I and Q IRR at tt. The budget of 0.5 degree is not met.
-     - stability prints lag_diff_deg: -2.87 degrees at tt. IRR is 34.2 dB at ff_hot on the Q output (46.1 dB on I), open.
+     - The mirrors of the non-inverting outputs use L = 0.75 um for less lag, and the non-inverting +6 copies are 6% narrow to offset the gain error of their mirror. The budget of 0.5 degree is not met, which stands in signoff/pending.
+     - stability prints lag_diff_deg: -1.19 degrees at tt, -1.01 to -1.31 over the corners. IRR is 36.1 dB at worst (ff_hot, Q output).
    * - 7
      - The input CAs see the source's 1 pF at X and keep only 11 degrees of margin.
      - blocks phase margin and separation
      - The input CAs use one common-gate unit and 0.29 pF MIM caps on both gate lines.
-     - phase margin 75.8 degrees for in_i and in_q at tt, 68.5 degrees at worst over all CAs (ff_cold).
+     - phase margin 75.8 degrees for in_i and in_q at tt, 68.4 degrees at worst over all CAs (in_i at ff_cold).
    * - 8
      - The plan's noise budget missed the kit's MOS noise and the bench's load.
      - blocks noise
      - Input gain of 4 with R = 24 kOhm. The noise bench makes its source and load noiseless and prints the figure with them as irn_with_bench_na.
-     - noise 5.27 nA at tt (5.91 with the bench), 7.30 nA at ff_hot, open.
+     - noise 5.35 nA at tt (6.06 with the bench), 7.41 nA at ff_hot, open.
    * - 9
      - The trim bank did not cover the RC spread, and no corner reached the slow end.
      - blocks the trim range and centre frequency
      - res_high_po 2.85 um wide, trim unit 1.07 pF, R trimmed to centre the span, corners ss_hot and ff_cold.
-     - trim cover 1.45% at worst (ff_cold), largest step 11.76% (ss_cold), centre 2.957 to 3.085 MHz.
+     - trim cover 0.23% at worst (ss_hot), largest step 11.69% (ss_hot), centre 2.927 to 3.069 MHz.
    * - 10
      - With a maximally flat response the peak is poorly defined. Two humps 0.25 dB above mid-band let the search put the upper hump at 3 MHz with the band centred near 2.8 MHz.
      - passes an off-centre filter
@@ -97,9 +97,9 @@ Findings on the design
      - Output copies in weak inversion with minimum-area devices spread by 15 to 30% each. The damping copies (+1 on N2, -0.414 on N1) then move the damping by up to its whole value.
      - blocks IRR with mismatch
      - None yet. Matching needs more area or overdrive on the damping and cross-coupling copies, which costs gate-line speed and swing.
-     - IRR with mismatch 18.2 dB in the worst of 40 samples, 23 below 30 dB. Bandwidth spreads from 0.14 to 1.08 MHz over the samples.
+     - IRR with mismatch 19.0 dB in the worst of 40 samples, 23 below 30 dB. In the run before the mirror change the bandwidth spread from 0.14 to 1.08 MHz over the samples.
    * - 15
      - The +-6 outputs swing several times their quiescent current, and the copy ratios move with drain voltage, so the gain compresses from 0.5 uA peak.
      - blocks linearity
      - None yet.
-     - linearity: THD 2.0% at 2 uA peak at tt and 1.7 V, so the bench finds no 1% crossing.
+     - linearity: 1% THD at 0.60 uA peak at tt and 1.7 V, 2.7% at 5 uA. At ss_cold THD is 2.8% already at 0.5 uA.

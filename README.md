@@ -14,26 +14,27 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` on the schematic of every block (no block is drawn yet). The run is written to build/signoff/cadbiquad/spec/values.csv. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 128de7e, on the schematic of every block (no block is drawn yet). The run writes its figures to build/signoff/cadbiquad/spec/values.csv. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 42.1 dB | 34.2 dB | ff_hot | open |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 18.2 dB | sample 26 | open |
-| centre frequency after trim | 2.79 to 3.21 MHz | 2.966 MHz | 3.085 MHz | ss_cold | met |
-| attenuation at +5 MHz | at least 20 dB | 27.3 dB | 24.6 dB | ff_hot | met |
-| attenuation at +6 MHz (stretch) | at least 30 dB | 34.3 dB | 31.4 dB | ff_hot | met |
-| largest trim step | at most 12% | 11.76% | 11.76% | ss_cold | met |
-| trim cover of 3 MHz | at least 0% | 26.5% | 1.45% | ff_cold | met |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.27 nA | 7.30 nA | ff_hot | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | not measured | | | open |
-| supply power, idle | at most 0.8 mW | 0.707 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 45.1 dB | 40.9 dB | ss_cold | met |
-| phase margin of every CA loop | at least 55 deg | | 68.5 deg | ff_cold | met |
+| image rejection at 3 MHz | at least 35 dB | 43.2 dB | 36.1 dB | ff_hot | met |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 19.0 dB | sample 26 | open |
+| image rejection at typical (stretch) | at least 40 dB | 43.2 dB | | tt only | met |
+| centre frequency after trim | 2.79 to 3.21 MHz | 2.944 MHz | 3.069 MHz | ss_cold | met |
+| attenuation at +5 MHz | at least 20 dB | 26.0 dB | 23.4 dB | ff_hot | met |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 32.9 dB | 30.0 dB | ff_hot | met |
+| largest trim step | at most 12% | 11.64% | 11.69% | ss_hot | met |
+| trim cover of 3 MHz | at least 0% | 27.0% | 0.23% | ss_hot | met |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.35 nA | 7.41 nA | ff_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | 0.60 uA | not found | ss_cold, ss_hot | open |
+| supply power, idle | at most 0.8 mW | 0.709 mW | | tt only | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 43.3 dB | 37.4 dB | ss_cold | met |
+| phase margin of every CA loop | at least 55 deg | 75.8 deg | 68.4 deg | ff_cold | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.39 uA | ss_cold | met |
 | model against transistors | at most 3% | | | | open, no model yet |
 
-THD is already 2.0% at the smallest amplitude that the linearity bench applies (2 uA peak at tt and 1.7 V), so no 1% crossing exists to report. The noise with the bench's own source and load resistors counted is 5.91 nA at tt. The trim search picks codes 3, 1, 5, 0 and 7 at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+At ss_cold and ss_hot THD is already 2.8% and 1.4% at 0.5 uA peak, the smallest amplitude that the linearity bench applies, so it finds no 1% crossing there. The noise with the bench's own source and load resistors counted is 6.06 nA at tt. The trim search picks codes 3, 1, 5, 0 and 7 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The response bench gives a bandwidth of 0.86 MHz at tt. The +6 and -6 cross-couplings of ca1 differ by 1.0 to 1.3 degrees at 3 MHz over the corners (stability, lag_diff_deg).
 
 ![response at tt](doc/response_tt.png)
 

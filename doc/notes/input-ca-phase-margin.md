@@ -2,4 +2,4 @@
 
 The input CAs see the source's 1 pF at X. With three common-gate units and no compensation, their loops kept 11 to 29 degrees of phase margin, and at ff_cold the margin was negative. These figures come from the stability bench on a working netlist with ideal bias and vcm.
 
-The input CAs now use one common-gate unit (cg=1) and a 12 um by 12 um MIM capacitor from each gate line to its rail. In the same working netlist the margin was 66 to 77 degrees over the corners. With bias_gen and midrail_ref in place, `signoff run signoff/cadbiquad.toml` gives 75.8 degrees for in_i and in_q at tt and 68.5 degrees for the worst CA at ff_cold.
+The input CAs now use one common-gate unit (cg=1) and a 12 um by 12 um MIM capacitor from each gate line to its rail. In the same working netlist the margin was 66 to 77 degrees over the corners. With bias_gen and midrail_ref in place, `.ci/run` on a clean clone of commit 128de7e gives 75.8 degrees for in_i and in_q at tt and 68.4 degrees for in_i at ff_cold, the worst of all CAs.

@@ -1,7 +1,19 @@
-# Length of the non-inverting output mirrors
+# Balance of the cross-couplings
 
-The non-inverting outputs pass one more mirror than the inverting ones, and the +6 and -6 cross-couplings use one of each. The length of that mirror trades its lag against its gain error, and both split the I and Q image rejection.
+The non-inverting outputs pass one more mirror than the inverting ones, and the +6 and -6 cross-couplings use one of each. The extra mirror adds lag, and its diode sits about 0.25 V from vcm, so the copy device and the mirror output run at other drain voltages than the X stage and the non-inverting copy carries a few percent more current. Both errors split the image rejection of the I and Q outputs.
 
-With L = 1 um the response bench gave 63 dB on I and 38.7 dB on Q at tt, in a working netlist with ideal bias and vcm. With L = 2 um the split was reversed. L = 1.5 um balances the two at tt (42.1 dB on Q, 49.3 dB on I in `signoff run signoff/cadbiquad.toml`), but the split moves with the corner: Q is worse at ff_hot (34.2 against 46.1 dB) and I at ss_cold (38.3 against 48.8 dB).
+With mirrors of L = 1 um the response bench gave 63 dB on I and 38.7 dB on Q at tt, and with L = 2 um the split was reversed, in a working netlist with ideal bias and vcm. L = 1.5 um balanced the two at tt, but with bias_gen and midrail_ref in place `signoff run signoff/cadbiquad.toml` gave 34.2 dB at ff_hot (Q output, 46.1 dB on I) and 38.3 dB at ss_cold (I output).
 
-The stability bench prints the lag of the two couplings at 3 MHz. They differ by 2.87 degrees at tt against a budget of 0.5 degree, so image rejection at ff_hot stays open. A fix must give both couplings the same structure, for example a cascode stage in the inverting output that adds the same pole as the mirror.
+A block run of the cross-coupling gains at 3 MHz (output current over the current in R, in a working copy of the cells) gave the +6 coupling 1.8% more gain than the -6 at tt, 4.6% at ff_hot and 0.7% at ss_cold, and 2.9 degrees more lag at tt. The gain error dominates at ff_hot and the lag at ss_cold.
+
+Four variants were tried, each through the response bench at the five corners in a working copy of the cells. The figure is the worse of the I and Q outputs.
+
+| change | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| L = 1.5 um, as built before | 42.1 | 38.3 | 34.2 | 44.9 | 38.4 |
+| the sign of N2Q reversed, so that ca2's inverting coupling runs the other way | 43.5 | 37.9 | 35.3 | | |
+| L = 1 um, +-6 non-inverting copies 5% narrow | 41.6 | 35.5 | 36.2 | 37.7 | 39.7 |
+| L = 0.75 um, 6% narrow | 43.2 | 36.4 | 36.1 | 38.4 | 37.1 |
+| L = 0.5 um, 8% narrow | 37.3 | 41.4 | 36.3 | 41.0 | 31.6 |
+
+Reversing N2Q took the largest trim step at ss_cold to 12.25%, so it was not kept. The design uses L = 0.75 um with the non-inverting +-6 copies 6% narrow. `.ci/run` on a clean clone of commit 128de7e gives 36.1 dB at worst (ff_hot) and a lag difference of 1.0 to 1.3 degrees over the corners, still above the budget of 0.5 degree. The narrowing offsets a gain error that grows with temperature and process speed, so it can only centre the error over the corners. A fix at the cause gives both couplings the same structure, for example a cascode in the inverting output that adds the pole of the mirror and holds the copy's drain voltage.
