@@ -35,26 +35,20 @@ rb2 d2 trim2 1k
 .control
 set wr_singlescale
 set wr_vecnames
-echo "1 0.5" > amplitudes.txt
-echo "2 1" >> amplitudes.txt
-echo "3 2" >> amplitudes.txt
-echo "4 4" >> amplitudes.txt
-echo "5 5" >> amplitudes.txt
-echo "6 6" >> amplitudes.txt
-echo "7 8" >> amplitudes.txt
-echo "8 10" >> amplitudes.txt
-echo "9 13" >> amplitudes.txt
-echo "10 16" >> amplitudes.txt
 setplot const
 compose amplitudes values 0.5 1 2 4 5 6 8 10 13 16
+let runs = length(amplitudes)
 let index = 0
-while index < 10
-  let amp = amplitudes[index] * 1e-6
+echo "n amplitude_ua" > amplitudes.txt
+while index < runs
+  let number = index + 1
+  let amplitude = amplitudes[index]
+  echo "$&number $&amplitude" >> amplitudes.txt
+  let amp = amplitude * 1e-6
   alterparam amp = $&amp
   reset
   save out_i out_q
   tran 1n 8u 0 2n
-  let number = index + 1
   wrdata lin_{$&number}.txt v(out_i) v(out_q)
   let index = index + 1
 end
