@@ -83,7 +83,9 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 
 ## Commands
 
-    make            # every bench at typical through signoff sim, and the figures it printed
+    make            # every bench of signoff/cadbiquad.toml at tt, no mismatch samples: each row's figure,
+                    # limit and status, then the figures no row judges; fails only when a bench did not run
+    make crossings  # the shortest bench of each block at the four crossings of benches/crossings.toml
     make test       # the measurement tests, signoff run on each configuration in signoff/, and signoff/pending
 
 `.ci/run` installs what these need and calls `make test` with an empty HOME.
