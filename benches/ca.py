@@ -1,0 +1,431 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.stability import (  # noqa: E402
+    AMPLIFIER,
+    GROUNDS,
+    PROBE,
+    SPICEINIT,
+    TOP,
+    add_probe_cell,
+    check_defined,
+    full_netlist,
+    instance_line,
+    locate,
+    locate_subckt,
+    phase_margin,
+    positional,
+    simulate,
+)
+from measure.amplifier import (  # noqa: E402
+    at_tone,
+    largest,
+    noise_share,
+    ratio,
+    read_ac,
+    read_named,
+    read_tian,
+)
+from measure.harmonics import distortion, drift  # noqa: E402
+from measure.spicedata import TONE, MeasureError, format_figure, periods_in, read_table, value_at  # noqa: E402
+
+AMPLIFIERS = ["xin_i", "xca1_i", "xca2_i", "xca1_q", "xca2_q"]
+PAIRS = [("ca1", "xca1_i", "xca1_q"), ("ca2", "xca2_i", "xca2_q")]
+BIAS = "bias_gen"
+MIDRAIL = "midrail_ref"
+AMPLIFIER_PORTS = 5
+
+# phase of each integrator node at the upper band edge (3.5 MHz), from the gain table with
+# N2I as reference. There all four nodes swing alike, N1 leads N2 by 90 degrees and Q lags I
+# by 90 degrees, and N1 is in phase with the input current of its path.
+PHASES = {"n2i": 0, "n1i": 90, "n2q": -90, "n1q": 0, "in_i": 90, "in_q": 0}
+R_NOMINAL = 24e3
+AMPLITUDES_UA = [2, 5, 20]
+LINEARITY_VDD = 1.7
+
+# the gate lines are low-passed near 150 khz, so 6 us settle them before 12 periods are read
+SETTLE = 6e-6
+PERIODS = 12
+DRIFT_LIMIT = 0.002
+STEP = 1 / TONE / 256
+
+SOURCE = ["rsource source mid 20k noisy=0", "csource source mid 1p"]
+LOAD = ["rl{name} {node} mid 2k noisy=0", "cl{name} {node} mid 0.5p"]
+
+
+def note(text):
+    print(f"ca: {text}", file=sys.stderr)
+
+
+class Element:
+    def __init__(self, line):
+        self.words = line.split()
+        self.name = self.words[0].lower()
+        if self.name[0] == "x":
+            nodes = positional(self.words[1:])
+            self.count, self.model = len(nodes) - 1, nodes[-1].lower()
+        elif self.name[0] in "rcl":
+            self.count, self.model = 2, None
+        else:
+            self.count, self.model = len(positional(self.words[1:])), None
+        self.local = [word.lower() for word in self.words[1 : 1 + self.count]]
+        self.nodes = []
+
+    def line(self, renamed=None, model=None):
+        renamed = renamed or {}
+        words = list(self.words)
+        words[1 : 1 + self.count] = [renamed.get(node, node) for node in self.nodes]
+        if model:
+            words[1 + self.count] = model
+        return " ".join(words)
+
+
+class Scope:
+    """The subckts from the one that holds an amplifier up to the top level, to name their nodes flat."""
+
+    def __init__(self, netlist, instance):
+        self.netlist = netlist
+        path, subckt = locate(netlist, instance)
+        self.levels = []
+        while True:
+            self.levels.append((path, subckt))
+            if len(path) == 1:
+                break
+            path = path[:-1]
+            subckt = locate_subckt(netlist, path)
+        self.top_ports = netlist.ports(TOP)
+
+    def resolve(self, level, node):
+        node = node.lower()
+        while True:
+            if node in GROUNDS:
+                return "0"
+            path, subckt = self.levels[level]
+            if len(path) == 1:
+                return node
+            ports = self.netlist.ports(subckt)
+            if node not in ports:
+                return "_".join(path[1:] + [node])
+            _, connections, _ = instance_line(self.netlist, self.levels[level + 1][1], path[-1])
+            node = connections[ports.index(node)]
+            level += 1
+
+    def elements(self):
+        for level, (path, subckt) in enumerate(self.levels):
+            start, end = self.netlist.subckts()[subckt]
+            inner = self.levels[level - 1][0][-1] if level else None
+            for line in self.netlist.lines[start + 1 : end]:
+                words = line.split()
+                if not words or not words[0][0].isalpha():
+                    continue
+                element = Element(line)
+                if element.name == inner:
+                    continue
+                element.nodes = [self.resolve(level, node) for node in element.local]
+                yield element
+
+
+def resistive(element):
+    return bool(element.model) and element.model.startswith("sky130_fd_pr__res_")
+
+
+def resistor_chain(elements, first, x_node, instance):
+    """The resistor into x, with any segments in series before it, back to the integrator node."""
+    chain, node = [first], x_node
+    while True:
+        ends = [end for end in chain[-1].nodes[:2] if end != node]
+        if len(ends) != 1:
+            raise MeasureError(f"{instance}: {chain[-1].name} is not in series on the way into x")
+        node = ends[0]
+        if node in PHASES:
+            return chain, node
+        touching = [element for element in elements if node in element.nodes]
+        following = [element for element in touching if element not in chain and resistive(element) and node in element.nodes[:2]]
+        if len(touching) != 2 or len(following) != 1:
+            raise MeasureError(f"{instance}: the resistor into x comes from {node}, a node with no phase in the filter")
+        chain.append(following[0])
+
+
+def fixture(netlist, instance):
+    """The amplifier as it sits in the filter, with its input, every copy on its gate lines and the real bias."""
+    scope = Scope(netlist, instance)
+    elements = list(scope.elements())
+    amplifier = next(element for element in elements if element.name == instance)
+    if amplifier.model != AMPLIFIER:
+        raise MeasureError(f"{instance} is a {amplifier.model}, expected {AMPLIFIER}")
+    if len(amplifier.nodes) <= AMPLIFIER_PORTS:
+        raise MeasureError(f"{instance} has no gate lines after in ref ibias vdd vss")
+    x_node, ref, ibias, vdd, vss = amplifier.nodes[:AMPLIFIER_PORTS]
+    lines = set(amplifier.nodes[AMPLIFIER_PORTS:])
+    supplies = {vdd, vss, "0"}
+    if lines & supplies or x_node in lines:
+        raise MeasureError(f"{instance}: a gate line is tied to a supply or to x")
+
+    kept, copies, resistors = [], [], []
+    for element in elements:
+        if element is amplifier:
+            continue
+        touched = set(element.nodes)
+        if x_node in touched:
+            if resistive(element):
+                resistors.append(element)
+            elif element.name[0] == "c" or (element.model or "").startswith("sky130_fd_pr__cap_"):
+                kept.append(element)
+            else:
+                raise MeasureError(f"{instance}: {element.name} ({element.model or 'element'}) on x is not a resistor or a capacitor")
+        elif touched & lines:
+            others = [node for node in dict.fromkeys(element.nodes) if node not in lines | supplies]
+            if not others:
+                kept.append(element)
+            elif len(others) == 1 and element.name[0] == "x":
+                copies.append((element, others[0]))
+            else:
+                raise MeasureError(f"{instance}: {element.name} on the gate lines drives {', '.join(others)}")
+    if not copies:
+        raise MeasureError(f"{instance}: no output copy on {', '.join(sorted(lines))}")
+
+    bench, drains, names, instances = [], {}, [], {}
+    shared = {drain for _, drain in copies if sum(other == drain for _, other in copies) > 1}
+    for element, drain in copies:
+        name = element.name[1:] if drain in shared else drain
+        names.append(name)
+        instances[name] = element.name
+        pin, held = f"pin_{name}", f"drain_{name}"
+        bench.append(element.line({drain: pin}))
+        bench.append(f"vcopy_{name} {pin} {held} dc 0")
+        bench.append(f"hnoise_{name} noise_{name} 0 vcopy_{name} 1")
+        if drain in (ref, x_node):
+            raise MeasureError(f"{instance}: {element.name} drives {drain}")
+        if drain in scope.top_ports:
+            bench += [line.format(name=name, node=held) for line in LOAD]
+        elif drain in PHASES:
+            drains[name] = drain
+            bench.append(f"vdrain_{name} {held} mid dc 0 sin(0 {{swing}} {TONE:g} 0 0 {{phase_{name}}})")
+        else:
+            raise MeasureError(f"{instance}: {element.name} drives {drain}, a node with no phase in the filter")
+
+    if x_node in scope.top_ports:
+        if resistors:
+            raise MeasureError(f"{instance}: x is the pin {x_node} and has a resistor")
+        own, chain, driver = x_node, [], "iin"
+        bench += ["iin mid source dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})", *SOURCE]
+    else:
+        if len(resistors) != 1:
+            raise MeasureError(f"{instance}: {len(resistors)} resistors on x, expected one")
+        chain, own = resistor_chain(elements, resistors[0], x_node, instance)
+        driver = "vdrive"
+        bench += [segment.line({own: "drive", x_node: "source"}) for segment in chain]
+        bench.append("vdrive drive mid dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})")
+    if own not in PHASES:
+        raise MeasureError(f"{instance}: its input {own} has no phase in the filter")
+
+    chosen = [amplifier, *kept, *chain, *(element for element, _ in copies)]
+    if len({element.name for element in chosen}) != len(chosen):
+        raise MeasureError(f"{instance}: two elements of the fixture share a name")
+
+    bench += [element.line() for element in kept]
+    bench += [f"vsense source {x_node} dc 0", amplifier.line(model=PROBE)]
+
+    # the real mid-rail and bias, wired as at the top level, with the spare bias sinks on vdd
+    used = {node for line in bench for node in line.split()[1:]}
+    for model, feeds in ((MIDRAIL, ref), (BIAS, ibias)):
+        found = [element for element in elements if element.model == model]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} instances of {model} at the top level, expected one")
+        block = found[0]
+        if feeds not in block.nodes:
+            raise MeasureError(f"{instance}: {feeds} does not come from {model}")
+        spare = {node: vdd for node in block.nodes if node not in used | supplies}
+        bench.append(block.line(spare if model == BIAS else None))
+        used.update(block.nodes)
+
+    return {
+        "lines": bench,
+        "x": x_node,
+        "vdd": vdd,
+        "vss": vss,
+        "driver": driver,
+        "copies": names,
+        "instances": instances,
+        "phases": {name: PHASES[drain] - PHASES[own] for name, drain in drains.items()},
+        "resistors": [segment.name for segment in chain],
+        "amplifier": instance,
+    }
+
+
+def deck(name, cells, setup, corner_vdd):
+    copies = setup["copies"]
+    x_vector = f"v({setup['x']})"
+    probe = f"i(v.{setup['amplifier']}.vtian)"
+    currents = ["i(vsense)"] + [f"i(vcopy_{copy})" for copy in copies]
+    phases = " ".join(f"phase_{copy}={setup['phases'].get(copy, 0):g}" for copy in copies)
+
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac lin 3 2.9meg 3.1meg",
+        f"wrdata {name}_small.txt {x_vector} {' '.join(currents)}",
+        "let sensed = mag(i(vsense)[1])",
+    ]
+    for amplitude in AMPLITUDES_UA:
+        control += [f"let amplitude = {amplitude}e-6 / sensed", f"set amplitude_{amplitude} = $&amplitude"]
+    for index, copy in enumerate(copies):
+        control += [
+            f"noise v(noise_{copy}) {setup['driver']} lin 3 2.9meg 3.1meg 1",
+            f"setplot noise{2 * index + 1}",
+            f"wrdata {name}_noise_{copy}.txt all",
+        ]
+
+    # noise fails under a save list, so the list starts after it
+    control += [f"save {x_vector} {probe} {' '.join(currents)}", "alterparam drive_ac = 0"]
+    for run, (voltage, current) in enumerate(((1, 0), (0, 1)), start=1):
+        control += [
+            "destroy all",
+            f"alterparam tian_v = {voltage}",
+            f"alterparam tian_i = {current}",
+            "reset",
+            "ac dec 40 10k 2g",
+            f"wrdata {name}_tian_{run}.txt {x_vector} {probe}",
+        ]
+    control += ["alterparam tian_i = 0", f"alterparam supply = {min(corner_vdd, LINEARITY_VDD):g}"]
+    for amplitude in AMPLITUDES_UA:
+        control += [
+            "destroy all",
+            f"alterparam drive_amplitude = $amplitude_{amplitude}",
+            f"alterparam swing = {amplitude * 1e-6 * R_NOMINAL:g}",
+            "reset",
+            f"tran {STEP:.4g} {SETTLE + PERIODS / TONE + 2 * STEP:.6g} {SETTLE - 1 / TONE:.6g} {STEP:.4g}",
+            f"wrdata {name}_large_{amplitude}.txt {' '.join(currents)}",
+        ]
+
+    text = [
+        f"current amplifier bench, {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {cells}",
+        f".param supply={{vdd}} drive_ac=1 drive_amplitude=0 swing=0 tian_v=0 tian_i=0 {phases}",
+        f"vdd {setup['vdd']} 0 {{supply}}",
+        f"vss {setup['vss']} 0 0",
+        "vmid mid 0 {supply/2}",
+        *setup["lines"],
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    outputs = [f"{name}_small.txt", f"{name}_tian_1.txt", f"{name}_tian_2.txt"]
+    outputs += [f"{name}_noise_{copy}.txt" for copy in copies]
+    outputs += [f"{name}_large_{amplitude}.txt" for amplitude in AMPLITUDES_UA]
+    return "\n".join(text), outputs
+
+
+def phase_deg(value):
+    phase = math.degrees(math.atan2(value.imag, value.real))
+    return phase + 360 if phase <= -90 else phase
+
+
+def measure(folder, name, setup):
+    copies = setup["copies"]
+    x_vector = f"v({setup['x']})"
+    currents = ["i(vsense)"] + [f"i(vcopy_{copy})" for copy in copies]
+    figures = []
+
+    # small signal, drains fixed at mid-rail
+    frequency, small = read_ac(folder / f"{name}_small.txt", [x_vector, *currents])
+    sensed = at_tone(frequency, small["i(vsense)"], f"{name}_small.txt")
+    gains = {copy: ratio(at_tone(frequency, small[f"i(vcopy_{copy})"], f"{name}_small.txt"), sensed, name) for copy in copies}
+    impedance = ratio(at_tone(frequency, small[x_vector], f"{name}_small.txt"), sensed, name)
+    figures.append((f"{name}_zx_ohm", abs(impedance)))
+
+    frequency, loop = read_tian(folder / f"{name}_tian_1.txt", folder / f"{name}_tian_2.txt", x_vector, f"i(v.{setup['amplifier']}.vtian)")
+    level = value_at(np.log10(frequency), np.log10(np.abs(loop)), math.log10(TONE), f"{name}_tian_1.txt")
+    figures.append((f"{name}_loop_gain", 10**level))
+    figures.append((f"{name}_pm_deg", phase_margin(frequency, loop, name)))
+
+    # noise read through the largest copy, without the resistor at x and the copy's own devices
+    main_copy = largest(gains, name)
+    path = folder / f"{name}_noise_{main_copy}.txt"
+    frequency, columns = read_named(path, "frequency")
+    spectrum = {vector: at_tone(frequency, values, str(path)) for vector, values in columns.items()}
+    excluded = [setup["instances"][main_copy], *setup["resistors"]]
+    share, _ = noise_share(spectrum, excluded, str(path))
+    figures.append((f"{name}_x_noise_pa", 1e12 * share / abs(gains[main_copy])))
+    segments = len(setup["resistors"])
+    note(f"{name}: x noise read through {main_copy}, without {excluded[0]}" + f" and {segments} resistor segments" * bool(segments))
+
+    for copy in copies:
+        figures.append((f"{name}_{copy}_gain", abs(gains[copy])))
+        figures.append((f"{name}_{copy}_phase_deg", phase_deg(gains[copy])))
+
+    # large signal at the linearity supply, drains swinging as in the filter
+    large = {}
+    for amplitude in AMPLITUDES_UA:
+        path = folder / f"{name}_large_{amplitude}.txt"
+        data = read_table(path, "time", 1 + len(currents), currents)
+        time = data[:, 0]
+        if periods_in(time, 1.0) < PERIODS:
+            raise MeasureError(f"{path}: fewer than {PERIODS} periods of 3 MHz")
+        for index, vector in enumerate(currents, start=1):
+            change = drift(time, data[:, index], PERIODS, f"{path} {vector}")
+            if change > DRIFT_LIMIT:
+                raise MeasureError(f"{path}: {vector} changes by {100 * change:.2f}% over the window, not settled")
+        sensed, sensed_hd2, sensed_hd3 = distortion(time, data[:, 1], PERIODS, str(path))
+        if not 0.8 < abs(sensed) / (amplitude * 1e-6) < 1.2:
+            note(f"{name}: u is {1e6 * abs(sensed):.3g} uA peak in the run for {amplitude} uA")
+        figures.append((f"{name}_u_hd2_pct_{amplitude}ua", 100 * sensed_hd2))
+        figures.append((f"{name}_u_hd3_pct_{amplitude}ua", 100 * sensed_hd3))
+        for index, copy in enumerate(copies, start=2):
+            fundamental, second, third = distortion(time, data[:, index], PERIODS, str(path))
+            figures.append((f"{name}_{copy}_hd2_pct_{amplitude}ua", 100 * second))
+            figures.append((f"{name}_{copy}_hd3_pct_{amplitude}ua", 100 * third))
+            large[(copy, amplitude)] = abs(fundamental) / abs(sensed)
+    return figures, large, main_copy
+
+
+def main():
+    try:
+        if not os.environ.get("SIGNOFF_VDD"):
+            raise MeasureError("SIGNOFF_VDD is not set")
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        netlist = full_netlist()
+        check_defined(netlist)
+        add_probe_cell(netlist)
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        cells = folder / "ca_cells.spice"
+        cells.write_text(netlist.text())
+
+        lines, results = [], {}
+        for instance in AMPLIFIERS:
+            name = instance[1:]
+            setup = fixture(netlist, instance)
+            text, outputs = deck(name, cells, setup, corner_vdd)
+            simulate(folder, f"ca_{name}", text, outputs)
+            figures, large, main_copy = measure(folder, name, setup)
+            results[instance] = (large, main_copy)
+            lines += [format_figure(figure, value) for figure, value in figures]
+
+        # the +6 of each i amplifier against the -6 of its q twin, at the largest amplitude
+        for pair, plus, minus in PAIRS:
+            (plus_large, plus_copy), (minus_large, minus_copy) = results[plus], results[minus]
+            top = AMPLITUDES_UA[-1]
+            share = ratio(plus_large[(plus_copy, top)], minus_large[(minus_copy, top)], pair)
+            lines.append(format_figure(f"{pair}_p6_m6_pct", 100 * share))
+        lines.append(format_figure("hd_vdd_v", min(corner_vdd, LINEARITY_VDD)))
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"ca: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+import pytest
+
+from benches.ca import fixture
+from benches.stability import Netlist
+from measure.spicedata import MeasureError
+
+CELLS = """
+.subckt current_amp in ref ibias vdd vss gp gn gc
+xp0 in gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
+xn0 in gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.3 as=0.3 pd=2.6 ps=2.6
+.ends
+.subckt ca_out out gp gn gc vdd vss nf=2
+.ends
+.subckt bias_gen vdd vss ib0 ib1 ib2 ib3
+.ends
+.subckt midrail_ref vdd vss ibias vcm
+.ends
+.subckt core vdd vss vcm ib n1i n1q gp gn gc
+{resistor}
+xca1 x1 vcm ib vdd vss gp gn gc current_amp
+xca1_d n1i gp gn gc vdd vss ca_out nf=1
+xca1_6 n1q gp gn gc vdd vss ca_out nf=12
+xcc gp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cw x1 vss 10f
+{core}
+.ends
+.subckt complex_biquad vdd vss in_i in_q out_i out_q vcm trim0 trim1 trim2
+xbias vdd vss ib0 ib1 ib2 ib3 bias_gen
+xmid vdd vss ib3 vcm midrail_ref
+xcore vdd vss vcm ib1 n1i n1q glp gln gline core
+xin in_i vcm ib0 vdd vss gpi gni gci current_amp
+xin4 n1i gpi gni gci vdd vss ca_out nf=8
+xo out_i glp gln gline vdd vss ca_out nf=1
+{top}
+.ends
+"""
+
+
+RESISTOR = "xr1 n1i x1 vss sky130_fd_pr__res_high_po w=2.85 l=211"
+SEGMENTS = """xr1a n1i r1 vss sky130_fd_pr__res_high_po w=2.85 l=105
+xr1 r1 x1 vss sky130_fd_pr__res_high_po w=2.85 l=105"""
+
+
+def netlist(core="", top="", resistor=RESISTOR):
+    return Netlist(CELLS.format(core=core, top=top, resistor=resistor))
+
+
+def test_copies_found_through_the_hierarchy():
+    setup = fixture(netlist(), "xca1")
+    lines = setup["lines"]
+    assert setup["copies"] == ["n1i", "n1q", "out_i"]
+    assert setup["instances"] == {"n1i": "xca1_d", "n1q": "xca1_6", "out_i": "xo"}
+    assert setup["phases"] == {"n1i": 0, "n1q": -90}
+    assert setup["x"] == "xcore_x1" and setup["driver"] == "vdrive" and setup["resistors"] == ["xr1"]
+    assert "xca1_6 pin_n1q glp gln gline vdd vss ca_out nf=12" in lines
+    assert "xo pin_out_i glp gln gline vdd vss ca_out nf=1" in lines
+    assert "rlout_i drain_out_i mid 2k noisy=0" in lines
+    assert "xr1 drive source vss sky130_fd_pr__res_high_po w=2.85 l=211" in lines
+    assert "xcc glp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in lines
+    assert "cw xcore_x1 vss 10f" in lines
+    assert "xca1 xcore_x1 vcm ib1 vdd vss glp gln gline current_amp_probe" in lines
+    assert "xmid vdd vss ib3 vcm midrail_ref" in lines
+    assert "xbias vdd vss vdd ib1 vdd ib3 bias_gen" in lines
+    assert not any(line.startswith(("xin4", "xin ")) for line in lines)
+
+
+def test_input_amplifier_takes_the_bench_source():
+    setup = fixture(netlist(), "xin")
+    assert setup["copies"] == ["n1i"] and setup["driver"] == "iin" and setup["resistors"] == []
+    assert setup["phases"] == {"n1i": 0}
+    assert "rsource source mid 20k noisy=0" in setup["lines"]
+
+
+def test_resistor_in_segments():
+    setup = fixture(netlist(resistor=SEGMENTS), "xca1")
+    assert setup["resistors"] == ["xr1", "xr1a"]
+    assert setup["phases"] == {"n1i": 0, "n1q": -90}
+    assert "xr1a drive xcore_r1 vss sky130_fd_pr__res_high_po w=2.85 l=105" in setup["lines"]
+    assert "xr1 xcore_r1 source vss sky130_fd_pr__res_high_po w=2.85 l=105" in setup["lines"]
+
+
+def test_tapped_resistor_fails():
+    with pytest.raises(MeasureError, match="comes from xcore_r1, a node with no phase"):
+        fixture(netlist(core="cw2 r1 vss 10f", resistor=SEGMENTS), "xca1")
+
+
+@pytest.mark.parametrize("core, top, instance, message", [
+    ("x2 n1q n3 gp gn gc vdd vss ca_out", "", "xca1", "drives n1q, xcore_n3"),
+    ("x3 n3 gp gn gc vdd vss ca_out", "", "xca1", "no phase in the filter"),
+    ("xm x1 gp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1", "", "xca1", "not a resistor or a capacitor"),
+    ("xr2 n1q x1 vss sky130_fd_pr__res_high_po w=2.85 l=211", "", "xca1", "2 resistors on x"),
+    ("", "xr9 in_q in_i vss sky130_fd_pr__res_high_po w=2.85 l=211", "xin", "has a resistor"),
+    ("", "xbias2 vdd vss a b c d bias_gen", "xca1", "2 instances of bias_gen"),
+    ("", "xc5 in_i vcm ib0 vdd vss current_amp", "xc5", "no gate lines"),
+    ("", "xc6 in_q vcm ib0 vdd vss g1 g2 vss current_amp", "xc6", "tied to a supply"),
+])
+def test_unexpected_wiring_fails(core, top, instance, message):
+    with pytest.raises(MeasureError, match=message):
+        fixture(netlist(core, top), instance)
