@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: typical crossings test pytest signoff
@@ -10,7 +11,7 @@ crossings: CORNERS = $(shell python3 benches/results.py corners benches/crossing
 crossings: RUNS := build/crossings
 
 # one signoff sim at a time; a missed row is only printed, and a bench that did not run fails the target
-typical crossings:
+typical crossings: layout
 	@rm -rf $(RUNS) && mkdir -p $(RUNS)
 	@benches=$$(python3 benches/results.py benches $(CONFIG)) || exit 2; \
 	for corner in $(CORNERS); do \
@@ -28,7 +29,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \

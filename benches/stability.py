@@ -17,7 +17,10 @@ TOP = "complex_biquad"
 AMPLIFIER = "current_amp"
 PROBE = "current_amp_probe"
 AMPLIFIERS = ["xin_i", "xin_q", "xca1_i", "xca1_q", "xca2_i", "xca2_q"]
-DRIVERS = ["xp0", "xn0"]
+CORE = "integrator_core"
+CORE_AMPLIFIERS = {"xca1_i": "ca1_i", "xca1_q": "ca1_q"}
+# the x stage, one device a finger
+DRIVERS = re.compile(r"^x[pn]0(_\d+)?$")
 CODES = range(8)
 GROUNDS = {"0", "gnd"}
 
@@ -241,15 +244,15 @@ def add_probe_cell(netlist):
     moved = set()
     for line in netlist.lines[start + 1 : end]:
         words = line.split()
-        if words and words[0].lower() in DRIVERS:
+        if words and DRIVERS.match(words[0].lower()):
             if words[1].lower() != x_node:
                 raise MeasureError(f"{words[0]} of {AMPLIFIER} has its drain on {words[1]}, not on {x_node}")
             words[1] = "drv"
             moved.add(words[0].lower())
             line = " ".join(words)
         body.append(line)
-    if moved != set(DRIVERS):
-        raise MeasureError(f"{AMPLIFIER} lacks {', '.join(sorted(set(DRIVERS) - moved))}")
+    if not {"xp0", "xn0"} <= moved:
+        raise MeasureError(f"{AMPLIFIER} lacks {', '.join(sorted({'xp0', 'xn0'} - moved))}")
 
     # tian's probe between the x node and the drains of the class-ab driver
     probe = [" ".join([header[0], PROBE] + header[2:])] + body
@@ -279,7 +282,7 @@ def add_ammeters(netlist):
     currents = {}
     for instance, kind, name in (("xca1_i_6", "ca_out_ninv", "vsense_plus6"), ("xca1_q_6", "ca_out_inv", "vsense_minus6")):
         currents[name], _, child = add_ammeter(netlist, instance, 0, name)
-        if child != kind:
+        if not child.startswith(kind):
             raise MeasureError(f"{instance} is a {child}, expected {kind}")
     for side in "iq":
         name = f"vsense_r1_{side}"
@@ -463,23 +466,38 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
-        currents = add_ammeters(netlist)
+        # a drawn core arrives flat: its amplifiers are probed through their terminals, and the
+        # lag of its cross-couplings, which needs an ammeter in each copy, is left to the schematic
+        flat = CORE not in {child for _, _, _, child in netlist.instances(TOP)} or not any(
+            child == AMPLIFIER for _, _, _, child in netlist.instances(CORE)
+        )
+        currents = None if flat else add_ammeters(netlist)
         add_probe_cell(netlist)
         cells = folder / "stability_cells.spice"
         cells.write_text(netlist.text())
 
         code, centre = search(folder, cells)
-        lag_plus, lag_minus = lags(folder, cells, code, currents)
-        margins = {instance: loop_gain(folder, netlist, code, instance) for instance in AMPLIFIERS}
+        margins = {}
+        for instance in AMPLIFIERS:
+            if flat and instance in CORE_AMPLIFIERS:
+                from core import core_path, loop_margin
+
+                margins[instance] = loop_margin(folder, netlist, core_path(netlist), code, CORE_AMPLIFIERS[instance])
+            else:
+                margins[instance] = loop_gain(folder, netlist, code, instance)
 
         lines = [format_figure("code", code), format_figure("fc_mhz", centre / 1e6)]
         lines += [format_figure("pm_deg", margins[instance]) for instance in AMPLIFIERS]
         lines += [format_figure(f"pm_deg_{instance}", margins[instance]) for instance in AMPLIFIERS]
-        lines += [
-            format_figure("lag_p6_deg", lag_plus),
-            format_figure("lag_m6_deg", lag_minus),
-            format_figure("lag_diff_deg", lag_minus - lag_plus),
-        ]
+        if flat:
+            print("stability: note: the core is extracted, so the lag of ca1's cross-couplings is not measured", file=sys.stderr)
+        else:
+            lag_plus, lag_minus = lags(folder, cells, code, currents)
+            lines += [
+                format_figure("lag_p6_deg", lag_plus),
+                format_figure("lag_m6_deg", lag_minus),
+                format_figure("lag_diff_deg", lag_minus - lag_plus),
+            ]
     except (MeasureError, OSError) as error:
         print(f"stability: error: {error}", file=sys.stderr)
         return 1

@@ -3,25 +3,73 @@
 .subckt integrator_core vdd vss vcm ib_i ib_q n1i n1q n2i n2q trim0 trim1 trim2
 
 * i path
-xr1_i n1i x1i vss sky130_fd_pr__res_high_po w=2.85 l=211
-xc1_i n1i vss sky130_fd_pr__cap_mim_m3_1 w=67.7 l=67.7
+* r as eight segments interleaved with the other path's; each is shortened to 25.275 um
+* so that the seven added contact heads keep the value of one 211 um resistor
+xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_i r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+* 17 units of the capacitor array
+xc1_i1 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i2 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i3 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i4 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i5 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i6 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i7 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i8 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i9 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i10 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i11 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i12 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i13 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i14 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i15 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i16 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i17 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xt1_i n1i vss trim0 trim1 trim2 trim_bank
-xca1_i x1i vcm ib_i vdd vss gp1i gn1i current_amp cg=1
-xca1_i_d n1i gp1i gn1i vdd vss ca_out_inv nf=1 wf=0.828
-xca1_i_1 n2i gp1i gn1i vdd vss ca_out_ninv nf=2
+xca1_i x1i vcm ib_i vdd vss gp1i gn1i current_amp
+xca1_i_d n1i gp1i gn1i vdd vss ca_out_inv1 wf=0.828
+xca1_i_1 n2i gp1i gn1i vdd vss ca_out_ninv2
 * the non-inverting copy is 6% narrow to match the inverting one
-xca1_i_6 n1q gp1i gn1i vdd vss ca_out_ninv nf=12 wf=0.94
+xca1_i_6 n1q gp1i gn1i vdd vss ca_out_ninv12 wf=0.94
 
 * q path
-xr1_q n1q x1q vss sky130_fd_pr__res_high_po w=2.85 l=211
-xc1_q n1q vss sky130_fd_pr__cap_mim_m3_1 w=67.7 l=67.7
+* r as eight segments interleaved with the other path's; each is shortened to 25.275 um
+* so that the seven added contact heads keep the value of one 211 um resistor
+xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+xr1_q r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=25.275
+* 17 units of the capacitor array
+xc1_q1 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q2 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q3 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q4 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q5 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q6 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q7 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q8 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q9 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q10 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q11 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q12 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q13 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q14 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q15 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q16 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q17 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xt1_q n1q vss trim0 trim1 trim2 trim_bank
-xca1_q x1q vcm ib_q vdd vss gp1q gn1q current_amp cg=1
-xca1_q_d n1q gp1q gn1q vdd vss ca_out_inv nf=1 wf=0.828
-xca1_q_1 n2q gp1q gn1q vdd vss ca_out_ninv nf=2
-xca1_q_6 n1i gp1q gn1q vdd vss ca_out_inv nf=12
-
-* wire loads until drawn
-cw1i x1i vss 10f
-cw1q x1q vss 10f
+xca1_q x1q vcm ib_q vdd vss gp1q gn1q current_amp
+xca1_q_d n1q gp1q gn1q vdd vss ca_out_inv1 wf=0.828
+xca1_q_1 n2q gp1q gn1q vdd vss ca_out_ninv2
+xca1_q_6 n1i gp1q gn1q vdd vss ca_out_inv12
 .ends

@@ -3,11 +3,11 @@
 .subckt midrail_ref vdd vss ibias vcm
 
 * bias mirrors, 2 ua units as in current_amp
-xpb ibias ibias spb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb ibias ibias spb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb spb vdd vss sky130_fd_pr__res_high_po w=0.35 l=107.6
-xpn nd ibias spn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpn nd ibias spn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpn spn vdd vss sky130_fd_pr__res_high_po w=0.35 l=107.6
-xnd nd nd snd vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd nd nd snd vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnd snd vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
 
 * divider, 2 ua, filtered near 90 khz
@@ -17,27 +17,39 @@ xcd vss vdiv vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 
 
 * error amplifier, 1 ua tail
 * the follower alone is off by vsg_p - vgs_n, up to 170 mv at ff_hot, so it is
-* closed in a slow loop that holds vcm within a few mv of the divider
-xnt tail nd snt vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* closed in a slow loop that holds vcm within a few mv of the divider. the wide
+* pair sits low enough above the tail for the tail sink to stay saturated
+xnt tail nd snt vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnt snt vss vss sky130_fd_pr__res_high_po w=0.35 l=215
-xa1 m vdiv tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2 g vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1 m vdiv tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2 g vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xam m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xag g m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcg vss g vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * level shifters
-xps na ibias sps vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps na ibias sps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrps sps vdd vss sky130_fd_pr__res_high_po w=0.35 l=107.6
-xpi vss g na vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xpi vss g na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi_2 vss g na vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xni vdd g nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns nb nd sns vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns nb nd sns vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrns sns vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
 
 * class-ab output
 * wide and short so that na stays below vdd at ss_cold with 12 ua drawn
-xno vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.06 pd=27.5 ps=32.1
-xpo vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.06 pd=27.5 ps=32.1
+xno vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno_2 vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno_3 vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno_4 vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno_5 vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno_6 vdd na vo vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo_2 vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo_3 vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo_4 vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo_5 vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo_6 vss nb vo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output filter, 4 kohm and 40 pf
 * the resistor sits inside the loop, so its 50 mv drop is taken out, and it

@@ -1,0 +1,161 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure.spicedata import MeasureError, format_figure  # noqa: E402
+from stability import (  # noqa: E402
+    SPICEINIT,
+    TOP,
+    Netlist,
+    ac_columns,
+    check_defined,
+    deck,
+    phase_margin,
+    positional,
+    search,
+    simulate,
+)
+
+CORE = "integrator_core"
+SCHEMATICS = ["complex_biquad", "current_amp", "bias_gen", "midrail_ref", "trim_bank"]
+
+# x node and gate lines of each amplifier in the core, by their schematic names
+AMPLIFIERS = {
+    "ca1_i": ("x1i", "gp1i", "gn1i"),
+    "ca1_q": ("x1q", "gp1q", "gn1q"),
+}
+
+
+def core_netlist():
+    for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        if not os.environ.get(key):
+            raise MeasureError(f"{key} is not set")
+    path = Path(os.environ["SIGNOFF_NETLIST"])
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing netlist")
+    netlist = Netlist(path.read_text())
+    netlist.drop_repeats()
+    if CORE not in netlist.subckts():
+        raise MeasureError(f"$SIGNOFF_NETLIST defines no {CORE}")
+
+    # the rest of the filter stays schematic
+    for name in SCHEMATICS:
+        other = Netlist((ROOT / "cells" / f"{name}.spice").read_text())
+        defined = netlist.subckts()
+        for subckt, (start, end) in other.subckts().items():
+            if subckt not in defined:
+                netlist.lines += [""] + other.lines[start : end + 1]
+    check_defined(netlist)
+    return netlist
+
+
+def core_path(netlist):
+    found = [name for _, name, _, child in netlist.instances(TOP) if child == CORE]
+    if len(found) != 1:
+        raise MeasureError(f"{TOP} holds {len(found)} instances of {CORE}, expected one")
+    return "xdut." + found[0]
+
+
+# the class-ab stage is every transistor gated by its gate line with a channel end on x
+def x_stage(netlist, x_node, p_line, n_line):
+    start, end = netlist.subckts()[CORE]
+    found = {"pfet": [], "nfet": []}
+    for index in range(start + 1, end):
+        words = netlist.lines[index].split()
+        if not words or words[0][0].lower() not in "xm":
+            continue
+        nodes = [node.lower() for node in positional(words[1:])]
+        model = nodes[-1]
+        kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else None
+        if kind is None or len(nodes) < 5:
+            continue
+        drain, gate, source = nodes[:3]
+        if gate == (p_line if kind == "pfet" else n_line) and x_node in (drain, source) and drain != source:
+            found[kind].append((index, 1 if drain == x_node else 3))
+    for kind, lines in found.items():
+        if not lines:
+            raise MeasureError(f"no {kind} of {CORE} is gated by its line and has a channel end on {x_node}")
+    return found["pfet"] + found["nfet"]
+
+
+# tian's probe between the x node and the drains of the class-ab stage, inside the core
+def with_probe(netlist, x_node, driver):
+    probed = netlist.copy()
+    drive = f"{x_node}_drive"
+    if drive in netlist.nodes(CORE):
+        raise MeasureError(f"{CORE} already has a node {drive}")
+    for index, position in driver:
+        words = probed.lines[index].split()
+        words[position] = drive
+        probed.lines[index] = " ".join(words)
+    _, end = probed.subckts()[CORE]
+    probed.lines[end:end] = [f"vtian {x_node} {drive} dc 0 ac {{tian_v}}", f"itian 0 {x_node} dc 0 ac {{tian_i}}"]
+    return probed
+
+
+# first run injects voltage, second run current
+def tian_loop(v_first, i_first, v_second, i_second):
+    return -1 / (1 - 1 / (2 * (i_first * v_second - v_first * i_second) + v_first + i_second))
+
+
+def loop_margin(folder, netlist, path, code, name):
+    x_node, p_line, n_line = AMPLIFIERS[name]
+    probed = with_probe(netlist, x_node, x_stage(netlist, x_node, p_line, n_line))
+    cells = folder / f"core_{name}.spice"
+    cells.write_text(probed.text())
+
+    vectors = [f"v({path}.{x_node})", f"i(v.{path}.vtian)"]
+    runs = []
+    for run, (voltage, current) in enumerate(((1, 0), (0, 1)), start=1):
+        runs += [
+            "destroy all",
+            f"alterparam tian_v = {voltage}",
+            f"alterparam tian_i = {current}",
+            "reset",
+            "ac dec 40 10k 2g",
+            f"wrdata tian_{name}_{run}.txt {' '.join(vectors)}",
+        ]
+    outputs = [f"tian_{name}_{run}.txt" for run in (1, 2)]
+    simulate(folder, f"tian_{name}", deck(f"core bench, loop of {name}", cells, code, 0, runs), outputs)
+    return probe_margin(folder / outputs[0], folder / outputs[1], vectors, name)
+
+
+def probe_margin(first, second, vectors, name):
+    frequency, (v_first, i_first) = ac_columns(first, vectors)
+    frequency_2, (v_second, i_second) = ac_columns(second, vectors)
+    if len(frequency) != len(frequency_2) or not np.allclose(frequency, frequency_2, rtol=1e-9, atol=0):
+        raise MeasureError(f"{name}: the two probe runs have different frequency grids")
+    return phase_margin(frequency, tian_loop(v_first, i_first, v_second, i_second), name)
+
+
+def main():
+    try:
+        netlist = core_netlist()
+        path = core_path(netlist)
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+        cells = folder / "core_cells.spice"
+        cells.write_text(netlist.text())
+        code, centre = search(folder, cells)
+        margins = {name: loop_margin(folder, netlist, path, code, name) for name in AMPLIFIERS}
+
+        lines = [format_figure("code", code), format_figure("fc_mhz", centre / 1e6)]
+        lines += [format_figure("pm_deg", margins[name]) for name in AMPLIFIERS]
+        lines += [format_figure(f"pm_deg_{name}", margins[name]) for name in AMPLIFIERS]
+    except (MeasureError, OSError) as error:
+        print(f"core: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,3 +16,18 @@ The 0.3 V of degeneration moved the centre frequency at ss_hot and took IRR at f
 With bias_gen and midrail_ref in place, `.ci/run` on a clean clone of commit 128de7e gives 5.35 nA at tt and 7.41 nA at ff_hot. A `.noise` run with per-device contributions at ff_hot (a copy of the noise bench, not kept) put about half of the total in ca2_i and ca2_q, whose input noise reaches the output directly, and 15% in ca1. In each CA the largest terms are the X-stage devices, the gn and gp line loads with their degeneration resistors, and the input bias source. These all add current at X or at the common-gate drain, so the CA loop cannot remove them. The constant-gm bias raises every current by 40% at ff_hot, and the noise with it.
 
 A fourth attempt added 3.4 pF of pfet_01v8_lvt gate capacitance from c5 to vdd, which cut the resistor noise of the c5 filter. It gave 5.21 nA at tt and 7.15 nA at ff_hot through the noise bench in a working copy of the cells, and was not kept for 2% at the cost of 2400 um2. The row stays open. A cut of a third needs less bias current in the lines that feed X, or a larger input gain with larger capacitors, and both move the other rows.
+
+## Attempts after the first cut
+
+A `.noise` run of the noise bench's deck at ff_hot with the contributions of every device (a copy of the run folder's deck, not kept) puts about 40% of the output noise in ca2_i and ca2_q, 13% in ca1 and 7% in the input CAs. Inside each CA the largest terms are the degeneration resistor of the gn-line sink (xrnl), that of the gp-line load (xrpl), the resistor of the c5 filter and the resistor of the bias source into X (xrp13). All of them inject current into X or into the gate lines, which the loop cannot remove. The second integrators' own resistors come next (12% for both).
+
+| attempt | change | noise at tt / ff_hot (nA rms) |
+|---|---|---|
+| 5 | every bias mirror unit four times wider at the same length, pfet mirrors at 0.14 V of degeneration, gp-line load 32 um | 5.18 / 6.51 (no lead resistor) |
+| 5 | the same with the 177 Ohm lead resistor | 5.77 / 7.17 |
+| 6 | common-gate current of ca1 and ca2 from 6 to 4 uA (cg = 2/3), with the lead resistor | 5.78 / 7.17 |
+| 7 | attempt 6 with the gp-line load halved to 2 uA, so the gn-line sink carries 6 uA instead of 10 | 6.22 / 7.90, and image rejection 33.0 dB at ss_cold |
+
+The runs are `signoff sim signoff/cadbiquad.toml noise --corner tt,ff_hot --samples 0` in a working copy of the cells, with nf devices. Attempt 5 is kept without the lead resistor, which is not built. The lead resistor raises the noise because it removes the peak at 3 MHz, which had raised the signal gain more than the gain of the internal sources. In attempt 7 the lighter line loads make the loop faster, the damping overshoots and the gain at 3 MHz drops by 2 dB, so the noise referred to the input rises.
+
+The row stays open. The design as committed, written finger by finger with integrator_core extracted, gives 5.61 nA at tt and 6.53 nA at ff_hot (`signoff run signoff/cadbiquad.toml`). The noise follows the bias currents that flow through the summing nodes of every CA. An input that senses X with a gate needs no bias source at X and lets the gate lines carry only the class-AB control current, which would take out the largest terms.

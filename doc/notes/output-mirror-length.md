@@ -17,3 +17,16 @@ Four variants were tried, each through the response bench at the five corners in
 | L = 0.5 um, 8% narrow | 37.3 | 41.4 | 36.3 | 41.0 | 31.6 |
 
 Reversing N2Q took the largest trim step at ss_cold to 12.25%, so it was not kept. The design uses L = 0.75 um with the non-inverting +-6 copies 6% narrow. `.ci/run` on a clean clone of commit 128de7e gives 36.1 dB at worst (ff_hot) and a lag difference of 1.0 to 1.3 degrees over the corners, still above the budget of 0.5 degree. The narrowing offsets a gain error that grows with temperature and process speed, so it can only centre the error over the corners. A fix at the cause gives both couplings the same structure, for example a cascode in the inverting output that adds the pole of the mirror and holds the copy's drain voltage.
+
+## Attempts on the balance after the bias rework
+
+With the wider bias mirrors and a trial lead resistor of 177 Ohm, in a working copy with nf devices, the balance sets the image rejection at the corners. The phase of Q against I at the output is -90.6 degrees at every corner, but the amplitude ratio moves: +2.6% at ss_cold, -1.6% at ff_cold and 0.0% at tt. Three changes were tried, each through `signoff sim signoff/cadbiquad.toml response --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0` in a working copy of the cells, except where a probe is named. The figure is the worst image rejection over the five corners.
+
+| attempt | change | worst image rejection |
+|---|---|---|
+| reference | non-inverting +-6 copies 5.5% narrow | 35.42 dB (ff_cold) |
+| 1 | 7% or 5% narrow instead, with a lead resistor of 203 Ohm | 34.62 dB (ss_cold) or 34.76 dB (ff_cold) |
+| 2 | a cascode in each half of the non-inverting cell, gate lines from a pfet and an nfet diode stacked on ref, holding the copies' drains at vcm | +6 over -6 gain spreads from 0.938 to 0.971 over tt, ss_cold, ff_cold and ff_hot, against 1.001 to 1.032 without (one-CA probe deck, not kept) |
+| 3 | 10 or 20 kOhm of res_high_po in series with the gates of the inverting -6 copies, to give them the lag of the mirror | 35.28 or 35.08 dB (ff_cold) |
+
+None of them is kept, and the design keeps the 6% narrowing. Written finger by finger, the narrowing no longer balances the couplings at tt (note on multi-finger devices). The copy devices are not the cause (attempt 2). The error sits in the mirror of the non-inverting cell itself, whose diode stands one Vgs above its rail while its output sits at vcm, and whose channel-length modulation changes with the corner. A diode below vcm cannot be cascoded up to vcm, and cascoding the output down to the diode's voltage costs the swing of N2. The lag difference (attempt 3) is not what limits the image rejection. The stability bench gives -0.96 to -1.46 degrees over the corners against a budget of 0.5 degree.
