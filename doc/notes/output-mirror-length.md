@@ -29,4 +29,4 @@ With the wider bias mirrors and a trial lead resistor of 177 Ohm, in a working c
 | 2 | a cascode in each half of the non-inverting cell, gate lines from a pfet and an nfet diode stacked on ref, holding the copies' drains at vcm | +6 over -6 gain spreads from 0.938 to 0.971 over tt, ss_cold, ff_cold and ff_hot, against 1.001 to 1.032 without (one-CA probe deck, not kept) |
 | 3 | 10 or 20 kOhm of res_high_po in series with the gates of the inverting -6 copies, to give them the lag of the mirror | 35.28 or 35.08 dB (ff_cold) |
 
-None of them is kept, and the design keeps the 6% narrowing. Written finger by finger, the narrowing no longer balances the couplings at tt (note on multi-finger devices). The copy devices are not the cause (attempt 2). The error sits in the mirror of the non-inverting cell itself, whose diode stands one Vgs above its rail while its output sits at vcm, and whose channel-length modulation changes with the corner. A diode below vcm cannot be cascoded up to vcm, and cascoding the output down to the diode's voltage costs the swing of N2. The lag difference (attempt 3) is not what limits the image rejection. The stability bench gives -0.96 to -1.46 degrees over the corners against a budget of 0.5 degree.
+None of them is kept, and the design keeps the 6% narrowing. Written finger by finger (note on multi-finger devices), the narrowing still balances the couplings at tt, 44.3 and 45.2 dB on the I and Q outputs, and the amplitude error over the corners stays at +2.3% (ss_cold) and -1.4% (ff_cold) in a working copy with the schematic core. The copy devices are not the cause (attempt 2). The error sits in the mirror of the non-inverting cell itself, whose diode stands one Vgs above its rail while its output sits at vcm, and whose channel-length modulation changes with the corner. A diode below vcm cannot be cascoded up to vcm, and cascoding the output down to the diode's voltage costs the swing of N2. The lag difference (attempt 3) is not what limits the image rejection. The stability bench gives -0.96 to -1.46 degrees over the corners against a budget of 0.5 degree.
