@@ -2,8 +2,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -13,13 +11,10 @@ from stability import (  # noqa: E402
     SPICEINIT,
     TOP,
     Netlist,
-    ac_columns,
     check_defined,
-    deck,
-    phase_margin,
+    probe_margin,
     positional,
     search,
-    simulate,
 )
 
 CORE = "integrator_core"
@@ -99,39 +94,12 @@ def with_probe(netlist, x_node, driver):
     return probed
 
 
-# first run injects voltage, second run current
-def tian_loop(v_first, i_first, v_second, i_second):
-    return -1 / (1 - 1 / (2 * (i_first * v_second - v_first * i_second) + v_first + i_second))
-
-
 def loop_margin(folder, netlist, path, code, name):
     x_node, p_line, n_line = AMPLIFIERS[name]
     probed = with_probe(netlist, x_node, x_stage(netlist, x_node, p_line, n_line))
     cells = folder / f"core_{name}.spice"
     cells.write_text(probed.text())
-
-    vectors = [f"v({path}.{x_node})", f"i(v.{path}.vtian)"]
-    runs = []
-    for run, (voltage, current) in enumerate(((1, 0), (0, 1)), start=1):
-        runs += [
-            "destroy all",
-            f"alterparam tian_v = {voltage}",
-            f"alterparam tian_i = {current}",
-            "reset",
-            "ac dec 40 10k 2g",
-            f"wrdata tian_{name}_{run}.txt {' '.join(vectors)}",
-        ]
-    outputs = [f"tian_{name}_{run}.txt" for run in (1, 2)]
-    simulate(folder, f"tian_{name}", deck(f"core bench, loop of {name}", cells, code, 0, runs), outputs)
-    return probe_margin(folder / outputs[0], folder / outputs[1], vectors, name)
-
-
-def probe_margin(first, second, vectors, name):
-    frequency, (v_first, i_first) = ac_columns(first, vectors)
-    frequency_2, (v_second, i_second) = ac_columns(second, vectors)
-    if len(frequency) != len(frequency_2) or not np.allclose(frequency, frequency_2, rtol=1e-9, atol=0):
-        raise MeasureError(f"{name}: the two probe runs have different frequency grids")
-    return phase_margin(frequency, tian_loop(v_first, i_first, v_second, i_second), name)
+    return probe_margin(folder, cells, code, name, f"v({path}.{x_node})", f"i(v.{path}.vtian)", "core bench")
 
 
 def main():

@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure.amplifier import read_tian  # noqa: E402
 from measure.response import band_edges  # noqa: E402
 from measure.spicedata import TONE, MeasureError, complex_column, format_figure, read_table  # noqa: E402
 
@@ -433,8 +434,12 @@ def loop_gain(folder, netlist, code, instance):
     probed, source = switch_to_probe(netlist, instance)
     cells = folder / f"stability_{instance}.spice"
     cells.write_text(probed.text())
+    return probe_margin(folder, cells, code, instance, f"v({x_vector})", f"i({source})", "stability bench")
 
-    vectors = [f"v({x_vector})", f"i({source})"]
+
+def probe_margin(folder, cells, code, name, x_vector, probe_vector, title):
+    """Runs Tian's probe twice, voltage then current, and reads the margin of the loop it breaks."""
+    vectors = [x_vector, probe_vector]
     runs = []
     for run, (voltage, current) in enumerate(((1, 0), (0, 1)), start=1):
         runs += [
@@ -443,19 +448,18 @@ def loop_gain(folder, netlist, code, instance):
             f"alterparam tian_i = {current}",
             "reset",
             "ac dec 40 10k 2g",
-            f"wrdata tian_{instance}_{run}.txt {' '.join(vectors)}",
+            f"wrdata tian_{name}_{run}.txt {' '.join(vectors)}",
         ]
 
     # the inputs carry no ac here, so the probe is the only excitation
-    outputs = [f"tian_{instance}_{run}.txt" for run in (1, 2)]
-    simulate(folder, f"tian_{instance}", deck(f"stability bench, loop of {instance}", cells, code, 0, runs), outputs)
-    frequency, (v1, i1) = ac_columns(folder / outputs[0], vectors)
-    frequency_2, (v2, i2) = ac_columns(folder / outputs[1], vectors)
-    if len(frequency) != len(frequency_2) or not np.allclose(frequency, frequency_2, rtol=1e-9, atol=0):
-        raise MeasureError(f"{instance}: the two probe runs have different frequency grids")
+    outputs = [f"tian_{name}_{run}.txt" for run in (1, 2)]
+    simulate(folder, f"tian_{name}", deck(f"{title}, loop of {name}", cells, code, 0, runs), outputs)
+    return margin_from_runs(folder / outputs[0], folder / outputs[1], x_vector, probe_vector, name)
 
-    loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-    return phase_margin(frequency, loop, instance)
+
+def margin_from_runs(voltage_run, current_run, x_vector, probe_vector, name):
+    frequency, loop = read_tian(voltage_run, current_run, x_vector, probe_vector)
+    return phase_margin(frequency, loop, name)
 
 
 def main():

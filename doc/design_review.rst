@@ -103,3 +103,73 @@ Findings on the design
      - blocks linearity
      - None yet.
      - linearity: 1% THD at 0.60 uA peak at tt and 1.7 V, 2.7% at 5 uA. At ss_cold THD is 2.8% already at 0.5 uA.
+
+Findings on the first cut
+-------------------------
+
+The first transistor version was reviewed again by working its netlist, its clean-clone run and a probe of one CA alone (24 kOhm into X, the copies into fixed drains, one 2 uA sink) with 20 mismatch samples. The rows below give each finding and what this design does about it. Unless a row names another run, figures come from ``signoff run signoff/cadbiquad.toml`` as ``.ci/run`` ran it on a clean clone of commit a915fb6, with integrator_core extracted from its drawn layout and every other block on the schematic, and from ``signoff sim signoff/cadbiquad.toml ca --corner tt`` for the CA bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 28 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - The CA's local loop has a gain of only about 10 to 20, so Z_x is 1.2 kOhm and varies with the signal, and every copy carries 0.7% HD2 at u = 2 uA.
+     - blocks linearity
+     - A folded cascode after the common-gate input raised the loop gain at 3 MHz from 9.6 to 14.6 and took Z_x to 0.59 kOhm, but the filter's THD rose, and it is not kept. The copies' lag falls as the class-AB gm grows with the signal, so the damping of each node rises with the signal and the response compresses. A crossing set by a class-A stage and a MIM capacitor is the fix named, not built.
+     - the ca bench (zx_ohm, loop_gain, hd2_pct and hd3_pct of every copy) and the linearity row, open: THD 1.32% at 0.5 uA at tt. doc/notes/current-amplifier-loop.md.
+   * - 17
+     - Copies of under 1 um2 in weak inversion spread by 4 to 12% each, and the IRR of 40 mismatch samples falls to 19 dB.
+     - blocks IRR with mismatch
+     - Twice the area on the input gain or on ca1 moved the distribution by about 1 dB. The area that the plan's targets need is about forty times today's on the matched lines, which their loops cannot drive within the power limit.
+     - the ca bench with ``--samples 20`` and ``benches/ca_sigma.py``, and image_rejection_mismatch, open: 20.10 dB in the worst of 40 samples, 25 below 30.
+   * - 18
+     - The noise follows the constant-gm current and every bias source that feeds X or the gate lines.
+     - blocks noise
+     - Every bias mirror unit is four times wider, and the pfet mirrors drop 0.14 V on their resistors instead of 0.2 V. Holding the X-stage current over the corners is not built.
+     - the ca bench (x_noise_pa) and the noise row, open: 5.61 nA at tt, 6.53 nA at ff_hot. doc/notes/bias-mirror-noise.md.
+   * - 19
+     - The non-inverting +6 copy compresses where the -6 does not (5.54 against 5.94 at u = 20 uA).
+     - degrades separation at large signals
+     - None yet. The mirror of the non-inverting cell is the cause, since cascoding the copies left the corner spread of the +6 against the -6 at 3.3%.
+     - the ca bench: the +6 copy gives 92.2% of the -6 at u = 20 uA at tt, for ca1 and ca2 alike. doc/notes/output-mirror-length.md.
+   * - 20
+     - The damping is short of nominal at every corner, so the band is 0.80 to 0.89 MHz with up to +3.5 dB at 3 MHz.
+     - degrades linearity and the shape of the response
+     - A lead resistor of 177 Ohm gave 0.88 to 0.99 MHz on the schematic and is not drawn. With the core extracted, the wiring of its gate lines removes most of the damping at the slow corners, and a wider damping copy did not restore it.
+     - response (bandwidth_mhz, gain_db): 0.16 to 0.85 MHz and up to +8.3 dB, open as damping in signoff/pending. doc/notes/lead-resistor.md.
+   * - 21
+     - X sits 23 mV above vcm at ss_cold, which drives DC through every source resistor and the +-6 copies.
+     - uses headroom at ss_cold
+     - The replica sink is four times wider and saturated at ss_cold. X still sits 20.5 mV high, from the drain-voltage difference between the replica diode and the common-gate device on 0.5 um channels.
+     - the headroom bench (x2i_offset_mv, xin_offset_mv) at ss_cold and ff_hot, listed as headroom in signoff/pending.
+   * - 22
+     - The input CAs' X pole with the source's 1 pF cannot carry a loop gain of 40 at 3 MHz.
+     - blocks phase margin, or power and noise
+     - The input CAs keep their gate-line compensation and a loop gain of about 3 at 3 MHz. The 10 kOhm input resistor is not built.
+     - phase_margin: 74.2 degrees for in_i and in_q at tt, 67.7 degrees at worst (ff_cold).
+   * - 23
+     - Matched gate lines cannot be driven at the loop's bandwidth within 0.8 mW.
+     - blocks power or phase margin
+     - No line carries matched devices yet, so the power stays at 0.716 mW, and the matching targets stay open with row 17.
+     - power 0.716 mW at tt; image_rejection_mismatch.
+   * - 24
+     - An X node that is only the drains of the class-AB stage has its pole near 100 MHz.
+     - blocks phase margin
+     - The common-gate input sits at X and adds its gm there, so X is not only drains.
+     - phase_margin of every CA: 67.7 degrees at worst; core_phase_margin on the drawn core, 80 degrees at worst (``signoff run signoff/integrator_core.toml``).
+   * - 25
+     - A floating class-AB control between slow matched lines runs out of voltage at ss_cold.
+     - blocks every row at ss_cold
+     - The lines carry unmatched devices of low Vgs, which leave the control pair its margin.
+     - the headroom bench at ss_cold (xcp and xcn margins) and startup at ss_cold, 1.35 uA.
+   * - 26
+     - The schematics wrote multi-finger devices with nf, which the kit's models shift at the slow corner unlike the separate fingers that Magic extracts. The narrowing of the +-6 copies and the trim range had been tuned on the nf description.
+     - passes a design that its layout would miss
+     - Every transistor is written one line a finger, and the output copies by cells/output_copies.py. The trim range is not yet re-centred.
+     - trim_cover -6.18% at ff_cold and image_rejection 33.34 dB at ss_cold, open. doc/notes/finger-models.md.

@@ -9,6 +9,8 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 
 import core  # noqa: E402
+import stability  # noqa: E402
+from measure.amplifier import tian_loop  # noqa: E402
 from measure.spicedata import MeasureError  # noqa: E402
 
 FREQUENCY = np.logspace(4, math.log10(2e9), 1 + round(40 * math.log10(2e9 / 1e4)))
@@ -51,7 +53,7 @@ def write_run(spice, path, run):
 
 def test_tian_loop_returns_the_return_ratio():
     (v_first, i_first), (v_second, i_second), wanted = probe_runs()
-    loop = core.tian_loop(v_first, i_first, v_second, i_second)
+    loop = tian_loop(v_first, i_first, v_second, i_second)
     assert np.allclose(loop, wanted, rtol=1e-9, atol=0)
 
 
@@ -59,7 +61,7 @@ def test_margin_of_a_known_loop(spice, tmp_path):
     voltage_run, current_run, _ = probe_runs()
     write_run(spice, tmp_path / "tian_1.txt", voltage_run)
     write_run(spice, tmp_path / "tian_2.txt", current_run)
-    margin = core.probe_margin(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", VECTORS, "known")
+    margin = stability.margin_from_runs(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", *VECTORS, "known")
     assert margin == pytest.approx(expected_margin(), abs=0.3)
 
 
@@ -68,7 +70,7 @@ def test_margin_follows_the_gain(spice, tmp_path):
     voltage_run, current_run, _ = probe_runs(4 * GAIN)
     write_run(spice, tmp_path / "tian_1.txt", voltage_run)
     write_run(spice, tmp_path / "tian_2.txt", current_run)
-    margin = core.probe_margin(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", VECTORS, "higher")
+    margin = stability.margin_from_runs(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", *VECTORS, "higher")
     assert margin == pytest.approx(expected_margin(4 * GAIN), abs=0.3)
     assert expected_margin() - margin > 20
 
@@ -78,7 +80,7 @@ def test_swapped_runs_are_not_a_margin(spice, tmp_path):
     write_run(spice, tmp_path / "tian_1.txt", voltage_run)
     write_run(spice, tmp_path / "tian_2.txt", current_run)
     try:
-        margin = core.probe_margin(tmp_path / "tian_2.txt", tmp_path / "tian_1.txt", VECTORS, "swapped")
+        margin = stability.margin_from_runs(tmp_path / "tian_2.txt", tmp_path / "tian_1.txt", *VECTORS, "swapped")
     except MeasureError:
         return
     assert abs(margin - expected_margin()) > 5
@@ -91,7 +93,7 @@ def test_truncated_run_fails(spice, tmp_path):
     lines = (tmp_path / "tian_2.txt").read_text().splitlines()
     (tmp_path / "tian_2.txt").write_text("\n".join(lines[:-1] + [lines[-1].rsplit(None, 1)[0]]) + "\n")
     with pytest.raises(MeasureError):
-        core.probe_margin(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", VECTORS, "truncated")
+        stability.margin_from_runs(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", *VECTORS, "truncated")
 
 
 def test_runs_on_other_grids_fail(spice, tmp_path):
@@ -101,12 +103,12 @@ def test_runs_on_other_grids_fail(spice, tmp_path):
     spice.write(tmp_path / "tian_2.txt", ["frequency", "v(x)", "v(x)", "i(vtian)", "i(vtian)"],
                 [FREQUENCY[:-5], shorter[0].real, shorter[0].imag, shorter[1].real, shorter[1].imag])
     with pytest.raises(MeasureError):
-        core.probe_margin(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", VECTORS, "grids")
+        stability.margin_from_runs(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", *VECTORS, "grids")
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
-        core.probe_margin(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", VECTORS, "missing")
+        stability.margin_from_runs(tmp_path / "tian_1.txt", tmp_path / "tian_2.txt", *VECTORS, "missing")
 
 
 FLAT = """* integrator_core, extracted by Magic

@@ -14,33 +14,33 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 128de7e, on the schematic of every block (no block is drawn yet). The run writes its figures to build/signoff/cadbiquad/spec/values.csv. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit a915fb6. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The run writes its figures to build/signoff/cadbiquad/spec/values.csv. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 43.2 dB | 36.1 dB | ff_hot | met |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 19.0 dB | sample 26 | open |
-| image rejection at typical (stretch) | at least 40 dB | 43.2 dB | | tt only | met |
-| centre frequency after trim | 2.79 to 3.21 MHz | 2.944 MHz | 3.069 MHz | ss_cold | met |
-| attenuation at +5 MHz | at least 20 dB | 26.0 dB | 23.4 dB | ff_hot | met |
-| attenuation at +6 MHz (stretch) | at least 30 dB | 32.9 dB | 30.0 dB | ff_hot | met |
-| largest trim step | at most 12% | 11.64% | 11.69% | ss_hot | met |
-| trim cover of 3 MHz | at least 0% | 27.0% | 0.23% | ss_hot | met |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.35 nA | 7.41 nA | ff_hot | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | 0.60 uA | not found | ss_cold, ss_hot | open |
-| supply power, idle | at most 0.8 mW | 0.709 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 43.3 dB | 37.4 dB | ss_cold | met |
-| phase margin of every CA loop | at least 55 deg | 75.8 deg | 68.4 deg | ff_cold | met |
-| bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.39 uA | ss_cold | met |
+| image rejection at 3 MHz | at least 35 dB | 43.3 dB | 33.3 dB | ss_cold | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 20.1 dB | sample 32 | open |
+| image rejection at typical (stretch) | at least 40 dB | 43.3 dB | | tt only | met |
+| centre frequency after trim | 2.79 to 3.21 MHz | 2.948 MHz | 3.185 MHz | ff_cold | met |
+| attenuation at +5 MHz | at least 20 dB | 32.3 dB | 23.2 dB | ff_cold | met |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 38.9 dB | 30.7 dB | ff_cold | met |
+| largest trim step | at most 12% | 11.74% | 11.99% | ss_hot | met |
+| trim cover of 3 MHz | at least 0% | 23.9% | -6.2% | ff_cold | open |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.61 nA | 6.53 nA | ff_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | not found | not found | four corners | open |
+| supply power, idle | at most 0.8 mW | 0.716 mW | | tt only | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.4 dB | 33.7 dB | ss_hot | open |
+| phase margin of every CA loop | at least 55 deg | 74.2 deg | 67.7 deg | ff_cold | met |
+| bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
 | model against transistors | at most 3% | | | | open, no model yet |
 
-At ss_cold and ss_hot THD is already 2.8% and 1.4% at 0.5 uA peak, the smallest amplitude that the linearity bench applies, so it finds no 1% crossing there. The noise with the bench's own source and load resistors counted is 6.06 nA at tt. The trim search picks codes 3, 1, 5, 0 and 7 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The response bench gives a bandwidth of 0.86 MHz at tt. The +6 and -6 cross-couplings of ca1 differ by 1.0 to 1.3 degrees at 3 MHz over the corners (stability, lag_diff_deg).
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin met at every corner. THD is 1.32% already at 0.5 uA peak at tt, the smallest amplitude that the linearity bench applies. With the core extracted the damping of the filter collapses at the slow corners (band 0.16 MHz and +8 dB at 3 MHz at ss_cold), which sets the image rejection, separation and noise there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at tt](doc/response_tt.png)
 
 ![trim codes at tt](doc/trim_tt.png)
 
-The plots are drawn by `python3 doc/plots.py build/signoff/cadbiquad/spec/response/tt` from the same run.
+The plots are drawn by `python3 doc/plots.py build/signoff/cadbiquad/spec/response/tt` from an earlier run of the first cut (commit 128de7e) and are not yet drawn again.
 
 ## Pins
 
@@ -50,7 +50,7 @@ The plots are drawn by `python3 doc/plots.py build/signoff/cadbiquad/spec/respon
 | in_i, in_q | input | quadrature signal currents, held at vcm by the input CAs; a positive frequency has Q lagging I by 90 degrees |
 | out_i, out_q | output | output currents, a quarter of the current sensed by ca2_i and ca2_q |
 | vcm | output | mid-rail reference for the CAs, brought out for reference only |
-| trim0, trim1, trim2 | input | static trim code, 1 at vdd; each step adds 1.07 pF to every integrator node |
+| trim0, trim1, trim2 | input | static trim code, 1 at vdd; each step adds 1.08 pF to every integrator node |
 
 No signal current may return through vcm. The source and the load of the filter return to a mid-rail of the system, because a current through vcm enters all four integrator nodes alike and converts the image into the passband.
 
@@ -59,14 +59,16 @@ No signal current may return through vcm. The source and the load of the filter 
 | cell | content |
 |---|---|
 | current_amp | common-gate pfet_01v8_lvt input held at ref by a replica, floating class-AB control of the X stage, gate lines gp and gn for the output copies, degenerated and low-passed bias mirrors |
-| ca_out_inv, ca_out_ninv | output copies on the gate lines, inverting directly and non-inverting through one more mirror |
+| ca_out_invN, ca_out_ninvN | output copies of N units on the gate lines, inverting directly and non-inverting through one more mirror, written finger by finger by cells/output_copies.py |
 | bias_gen | beta multiplier (k = 4) with a res_high_po resistor and an lvt diode start-up, seven 2 uA sinks |
 | midrail_ref | res_high_po divider, MOS-capacitor filter, error amplifier around a class-AB follower, 4 kOhm and 40 pF output filter |
-| trim_bank | 1, 2 and 4 units of 1.07 pF cap_mim_m3_1, each switched to vss by an NMOS |
-| integrator_core | ca1_i and ca1_q with their R, C and trim banks, the block to be drawn |
-| complex_biquad | the whole IP with estimated wire loads |
+| trim_bank | 2, 4 and 8 units of 0.539 pF cap_mim_m3_1, each bit switched to vss by an NMOS |
+| integrator_core | ca1_i and ca1_q with their R, C and trim banks, drawn by layout/integrator_core.tcl (doc/notes/integrator-core-layout.md) |
+| complex_biquad | the whole IP with estimated wire loads outside the drawn core |
 
 The operating point of every branch at ss_cold and ff_hot is in doc/headroom.rst.
+
+![integrator core layout](doc/integrator_core_layout.png)
 
 ## Changes from the original design
 
@@ -75,7 +77,7 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 | change | reason |
 |---|---|
 | single 1.8 V supply with a mid-rail vcm from midrail_ref | one supply in the microcontroller |
-| R = 24 kOhm (res_high_po, 2.85 um wide), C = 9.2 pF MIM plus trim and parasitics | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread |
+| R = 24 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.2 pF MIM plus trim and parasitics, in units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
 | input gain of 4 | divides the noise of every later CA and R by 4 at the input |
 | class-AB CAs with a common-gate input and a replica | swing of many times the quiescent current with 2.5 uA per output unit |
 | 3-bit trim of the integrating capacitors | the RC product spreads by 1.85 over process and temperature |
@@ -86,6 +88,7 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
     make            # every bench of signoff/cadbiquad.toml at tt, no mismatch samples: each row's figure,
                     # limit and status, then the figures no row judges; fails only when a bench did not run
     make crossings  # the shortest bench of each block at the four crossings of benches/crossings.toml
+    make layout     # the drawn core, build/layout/integrator_core.gds, from layout/integrator_core.tcl in Magic
     make test       # the measurement tests, signoff run on each configuration in signoff/, and signoff/pending
 
 `.ci/run` installs what these need and calls `make test` with an empty HOME.

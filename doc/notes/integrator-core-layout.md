@@ -17,9 +17,9 @@ From the bottom up:
 | node buses | n1q on metal4 and n1i on metal5, joining the metal5 tracks over the columns | 7 um |
 | resistor array | both R in one generator call of 16 segments | 54 by 31 um |
 | core bus | one metal3 track for each net that leaves a block, and the port labels | 10 um |
-| amplifiers | ca1_i and ca1_q, mirror images, seven rows each | 2 by 77 by 141 um |
+| amplifiers | ca1_i and ca1_q, mirror images, seven rows each | the rest of the height |
 
-The whole core is 235 by 357 um, 0.084 mm2 (`signoff run signoff/integrator_core.toml`, figure integrator_core.area_um2). The dummy columns and the gaps that the MIM spacing rules ask for (1.2 um from a bottom plate to any other metal3) make it larger than the 0.06 mm2 of the plan.
+The whole core is 235 by 362.6 um, 0.085 mm2 (`signoff run signoff/integrator_core.toml`, figure integrator_core.area_um2). The dummy columns and the gaps that the MIM spacing rules ask for (1.2 um from a bottom plate to any other metal3) make it larger than the 0.06 mm2 of the plan.
 
 ## Capacitors
 
@@ -83,7 +83,7 @@ Every device has its own guard ring. Each pin is led straight up on metal2 to a 
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/integrator_core.toml` |
 | LVS | 176 devices and 12 ports match | same |
-| area | 83805 um2 | same |
+| area | 85215 um2 | same |
 | wiring capacitance, extracted | 2400 fF | same |
 | layout fault (one trim unit on the other bank's switch) | caught by lvs | same |
 
@@ -109,18 +109,18 @@ Wiring capacitance of the nets that set the filter, extracted:
 
 ## The extracted core in the filter
 
-The response bench was run on a copy of signoff/cadbiquad.toml in which integrator_core has its layout and ca_out_inv and ca_out_ninv are listed with current_amp.spice as their schematic, since the extracted core no longer brings them in for complex_biquad (`signoff sim COPY response --corner CORNER --samples 0`, with and without `--schematic`).
+signoff/cadbiquad.toml gives integrator_core its layout, so every row of the filter simulates the extracted core with the other blocks on their schematics. The output-copy cells are listed there with current_amp.spice as their schematic, since the flat core no longer brings them in for complex_biquad. From `signoff run signoff/cadbiquad.toml` on commit a915fb6:
 
-| figure | schematic, tt | extracted, tt | extracted, ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| irr_db | 43.14 | 41.00 | 33.34 | 38.44 | 37.74 | 38.47 |
-| fc_mhz | 2.942 | 3.030 | 2.968 | 2.942 | 2.858 | 2.978 |
-| atten5_db | 25.86 | 27.07 | 38.81 | 23.69 | 32.81 | 23.86 |
-| bandwidth_mhz | 0.887 | 0.709 | 0.173 | 0.968 | 0.326 | 1.040 |
-| gain_db | 1.85 | 2.46 | 9.77 | -0.98 | 1.98 | 2.56 |
-| trim_step_pct | 11.68 | 12.73 | 11.68 | 12.43 | 12.37 | 19.59 |
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| image rejection (dB) | 43.33 | 33.34 | 42.38 | 38.92 | 39.42 |
+| centre frequency (MHz) | 2.948 | 3.127 | 3.003 | 2.946 | 3.185 |
+| attenuation at +5 MHz (dB) | 32.26 | 34.51 | 26.02 | 37.78 | 23.25 |
+| trim step (%) | 11.74 | 11.71 | 11.98 | 11.99 | 11.56 |
+| trim cover (%) | 23.86 | 16.44 | 6.57 | 9.97 | -6.18 |
+| separation (dB) | 38.43 | 35.42 | 50.88 | 33.71 | 49.57 |
 
-The schematic gives 36.3 dB, 0.818 MHz and 3.39 dB at ss_cold. The extracted core misses the image rejection row at ss_cold and the trim step row at four corners. Three causes were separated by removing groups of extracted capacitors from the netlist at tt and ss_cold:
+The response bench's band is 0.47 MHz with +5.7 dB at 3 MHz at tt, 0.16 MHz with +8.0 dB at ss_cold and 0.82 MHz with +2.0 dB at ff_hot (`signoff sim` of the response bench with the same configuration in a working copy). With the core on its schematic the same cells give 0.87 MHz and +3.5 dB at tt and 0.77 MHz and +5.8 dB at ss_cold. Three causes were separated earlier by removing groups of extracted capacitors from the netlist at tt and ss_cold, with the first-cut amplifier:
 
 - Wiring on the gate lines lags the outputs, and the lag of the +-6 couplings removes damping. It raises the centre of code 0 by about 4%, which makes the first trim step the largest.
 - The wiring of n1 (2% of the node's capacitance) is not matched on n2, whose estimated load is 40 fF, so the two integrators of a path no longer share one time constant.
