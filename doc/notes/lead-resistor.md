@@ -22,3 +22,18 @@ Restoring the band costs image rejection. The narrow band of the first cut rejec
 ## Not built
 
 These runs used the transistors written with nf, before the note on multi-finger devices. With the fingers written out and integrator_core extracted, the wiring of the core's gate lines slows ca1 further, and at ss_cold the band falls to 0.16 MHz with +8 dB at 3 MHz (`signoff run signoff/cadbiquad.toml`). The lead that N1 needs there is several times the one above and depends on the drawn core, so the resistor waits for the damping to be worked out on the extracted core. The item stands in signoff/pending as damping.
+
+## On the extracted core
+
+The lead was then tried on the extracted filter without drawing it. In copies of the response run's netlists (`signoff sim signoff/cadbiquad.toml response` with integrator_core extracted), the top plates of every capacitor of a node, fixed and trim, were moved to a new node behind a res_high_po of 2.85 um width, and the decks were run by ngspice and measured by `python3 -m measure.response`. These decks were not kept.
+
+| lead on N1 | lead on N2 | ss_cold band (MHz) | ss_cold image rejection (dB) | worst elsewhere |
+|---|---|---|---|---|
+| none | none | 0.16 | 33.34 | trim cover -6.18% (ff_cold) |
+| 300, 600 or 1000 Ohm | none | 0.35, 0.30 or 0.15 | 33.8, 34.1 or 33.1 | not run |
+| none | 200 Ohm | 0.41 | 32.65 | trim step 15.9% (tt), cover -4.18% (ff_cold) |
+| none | 300 Ohm | 0.90 | 32.31 | trim step 20.0% (ss_cold), attenuation at 5 MHz 19.2 dB (ff_cold) |
+| none | 400 Ohm | 1.07 | 31.97 | trim step 13.2% (ss_cold), attenuation at 5 MHz 18.3 dB (ff_cold) |
+| 600 Ohm | 600 Ohm | 1.21 | 30.05 | not run |
+
+A lead on N2 restores the band at the slow corners, where a lead on N1 does not. But the image rejection at ss_cold falls as the damping returns, because with the band right the I/Q amplitude error of +2.3% sets it, and the trim steps grow past 12% because the lead moves the edges of the band unevenly from code to code. No lead value meets both rows, and none is built. The image rejection at ss_cold needs the balance of the +-6 couplings over the corners first.
