@@ -78,3 +78,19 @@ Every code centres 5.7 to 6.1% higher on ss transistors at 1.7 V than on ff tran
 The loss of image rejection at ss_rc_low (33.3 dB, against 37.1 dB at ff_cold in the same run) is not explained by these runs. The same crossing puts the replica sink of the input CA and of ca1 in the linear region, and X sits 28 to 30 mV above vcm, against 23 mV at ss_cold in the note on devices in the linear region at the headroom corners.
 
 None of these misses is mended yet. The runs are repeated with `make crossings` after each change to the current amplifier or the trim bank.
+
+## After the bias rework and the finger-by-finger schematics
+
+`make crossings` on commit d3bb436's cells (the stability bench again with `signoff sim -j 4 benches/crossings.toml stability --corner ss_rc_low,ff_rc_high,ff_hot_low,ss_cold_high --samples 0`, after its cell list was given the output-copy cells) gives these figures. The crossings configuration keeps integrator_core on its schematic, so they are schematic figures.
+
+| row | ss_rc_low | ff_rc_high | ff_hot_low | ss_cold_high |
+|---|---|---|---|---|
+| image rejection (at least 35 dB) | **32.50 dB, missed** | 37.56 dB | 42.00 dB | 42.33 dB |
+| centre frequency | 2.954 MHz | 3.082 MHz | 2.898 MHz | 2.976 MHz |
+| attenuation at +5 MHz | 27.05 dB | 24.97 dB | 26.08 dB | 29.29 dB |
+| trim step (at most 12%) | 11.85% | 11.82% | 11.51% | **12.19%, missed** |
+| trim cover (at least 0%) | 1.54% | 2.75% | 9.57% | 11.30% |
+| phase margin, lowest | 72.46 deg | 74.79 deg | 74.75 deg | 77.29 deg |
+| startup | 2.091 uA | 1.819 uA | 2.824 uA | 1.374 uA |
+
+The stretch row at +6 MHz is met at every crossing (32.3 dB at worst, ff_rc_high). In midrail_ref the tail sink is 27 mV short at ff_hot_low and the level-shift source is short at every crossing (0.04 to 0.28 V), and X sits 23.8 mV above vcm at ss_rc_low. The two misses stand in signoff/pending under crossings. The trim cover misses of the first cut at ss_rc_low and ff_rc_high are gone, while the five sign-off corners now miss trim cover at ff_cold with the extracted core.
