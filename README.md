@@ -100,3 +100,5 @@ The sign-off is the `signoff` command, a tool that the project needs and does no
 - doc/design_review.rst: the faults found in the plan and in this design, with the run that covers each.
 - doc/headroom.rst: operating points at the headroom corners.
 - doc/notes/: the design failures met so far, with cause and fix, or the reason that none is made yet.
+- doc/notes/integrator-core-layout.md: the drawn core, its sign-off and the extracted core in the filter.
+- doc/notes/finger-models.md: why every transistor is written one line a finger.

@@ -82,22 +82,22 @@ Every device has its own guard ring. Each pin is led straight up on metal2 to a 
 | check | result | run |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/integrator_core.toml` |
-| LVS | 176 devices and 12 ports match | same |
+| LVS | 356 devices and 12 ports match | same |
 | area | 85215 um2 | same |
-| wiring capacitance, extracted | 2400 fF | same |
+| wiring capacitance, extracted | 2640 fF | same |
 | layout fault (one trim unit on the other bank's switch) | caught by lvs | same |
 
-The run takes about 35 s with the fault. The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
+These figures come from `.ci/run` on a clean clone of commit a915fb6, where the run took about 80 s with the fault. The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
 
 | corner | ca1_i | ca1_q |
 |---|---|---|
-| tt | 88.9 deg | 88.8 deg |
-| ss_cold | 88.6 deg | 80.7 deg |
-| ff_hot | 97.6 deg | 100.0 deg |
-| ss_hot | 90.8 deg | 90.7 deg |
-| ff_cold | 87.4 deg | 87.1 deg |
+| tt | 86.1 deg | 86.0 deg |
+| ss_cold | 88.0 deg | 81.8 deg |
+| ff_hot | 92.4 deg | 92.5 deg |
+| ss_hot | 86.6 deg | 86.5 deg |
+| ff_cold | 85.8 deg | 85.6 deg |
 
-Wiring capacitance of the nets that set the filter, extracted:
+Wiring capacitance of the nets that set the filter, extracted from the first drawing (before the bias devices were widened):
 
 | net | I | Q |
 |---|---|---|
