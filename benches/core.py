@@ -8,16 +8,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.spicedata import MeasureError, format_figure  # noqa: E402
 from stability import (  # noqa: E402
+    CORE,
     SPICEINIT,
     TOP,
     Netlist,
     check_defined,
+    full_netlist,
     probe_margin,
     positional,
     search,
 )
 
-CORE = "integrator_core"
 SCHEMATICS = ["complex_biquad", "current_amp", "bias_gen", "midrail_ref", "trim_bank"]
 
 # x node and gate lines of each amplifier in the core, by their schematic names
@@ -28,14 +29,7 @@ AMPLIFIERS = {
 
 
 def core_netlist():
-    for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise MeasureError(f"{key} is not set")
-    path = Path(os.environ["SIGNOFF_NETLIST"])
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing netlist")
-    netlist = Netlist(path.read_text())
-    netlist.drop_repeats()
+    netlist = full_netlist()
     if CORE not in netlist.subckts():
         raise MeasureError(f"$SIGNOFF_NETLIST defines no {CORE}")
 
