@@ -18,6 +18,7 @@ from benches.stability import (  # noqa: E402
     TOP,
     add_probe_cell,
     check_defined,
+    core_is_flat,
     full_netlist,
     instance_line,
     locate,
@@ -394,9 +395,9 @@ def measure(folder, name, setup):
 # a drawn core arrives flat, with no amplifier instance to take apart, so the amplifiers
 # of the first integrator pair are measured on the core's schematic
 def schematic_core(netlist):
-    start, end = netlist.subckts()[CORE]
-    if any(child == AMPLIFIER for _, _, _, child in netlist.instances(CORE)):
+    if not core_is_flat(netlist):
         return netlist
+    start, end = netlist.subckts()[CORE]
     drawn = Netlist((ROOT / "cells" / f"{CORE}.spice").read_text())
     first, last = drawn.subckts()[CORE]
     netlist.lines[start : end + 1] = drawn.lines[first : last + 1]

@@ -150,6 +150,13 @@ def positional(words):
     return kept
 
 
+def core_is_flat(netlist):
+    """True when integrator_core holds no amplifier instance, as its extracted netlist does."""
+    if CORE not in netlist.subckts():
+        raise MeasureError(f"the netlist defines no {CORE}")
+    return not any(child == AMPLIFIER for _, _, _, child in netlist.instances(CORE))
+
+
 def full_netlist():
     for key in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
         if not os.environ.get(key):
@@ -472,9 +479,7 @@ def main():
 
         # a drawn core arrives flat: its amplifiers are probed through their terminals, and the
         # lag of its cross-couplings, which needs an ammeter in each copy, is left to the schematic
-        flat = CORE not in {child for _, _, _, child in netlist.instances(TOP)} or not any(
-            child == AMPLIFIER for _, _, _, child in netlist.instances(CORE)
-        )
+        flat = core_is_flat(netlist)
         currents = None if flat else add_ammeters(netlist)
         add_probe_cell(netlist)
         cells = folder / "stability_cells.spice"
