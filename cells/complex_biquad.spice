@@ -19,9 +19,9 @@ xin_q4 n1q gpiq gniq vdd vss ca_out_ninv8
 * first integrators
 xcore vdd vss vcm ib2 ib3 n1i n1q n2i n2q trim0 trim1 trim2 integrator_core
 
-* second integrator, i path
-xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=211
-xc2_i n2i vss sky130_fd_pr__cap_mim_m3_1 w=67.7 l=67.7
+* second integrator, i path: one resistor and one capacitor equal to the core's 8 segments and 18 units
+xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=217.8
+xc2_i n2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xt2_i n2i vss trim0 trim1 trim2 trim_bank
 xca2_i x2i vcm ib4 vdd vss gp2i gn2i current_amp
 xca2_i_1 n2i gp2i gn2i vdd vss ca_out_ninv2
@@ -31,8 +31,8 @@ xca2_i_6 n2q gp2i gn2i vdd vss ca_out_ninv12 wf=0.94
 xca2_i_o out_i gp2i gn2i vdd vss ca_out_ninv1 wf=0.5
 
 * second integrator, q path
-xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=211
-xc2_q n2q vss sky130_fd_pr__cap_mim_m3_1 w=67.7 l=67.7
+xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=217.8
+xc2_q n2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xt2_q n2q vss trim0 trim1 trim2 trim_bank
 xca2_q x2q vcm ib5 vdd vss gp2q gn2q current_amp
 xca2_q_1 n2q gp2q gn2q vdd vss ca_out_ninv2

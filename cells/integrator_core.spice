@@ -3,17 +3,19 @@
 .subckt integrator_core vdd vss vcm ib_i ib_q n1i n1q n2i n2q trim0 trim1 trim2
 
 * i path
-* r as eight segments interleaved with the other path's; each is shortened to 25.275 um
-* so that the seven added contact heads keep the value of one 211 um resistor
-xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_i r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-* 17 units of the capacitor array
+* r as eight segments interleaved with the other path's, 24.95 kohm at tt (3.2% above the
+* first cut) with the fixed part at 18 units, so that the eight codes reach 3 mhz at ss_hot
+* and at ff_cold (note on the trim range); 26.12 um a segment, as the seven added contact
+* heads make the chain equal to the second integrator's one 217.8 um resistor
+xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+* 18 units of the capacitor array: each trim bit's first step is then 2/18 of the fixed part
 xc1_i1 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i2 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i3 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
@@ -31,6 +33,7 @@ xc1_i14 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i15 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i16 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i17 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i18 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xt1_i n1i vss trim0 trim1 trim2 trim_bank
 xca1_i x1i vcm ib_i vdd vss gp1i gn1i current_amp
 xca1_i_d n1i gp1i gn1i vdd vss ca_out_inv1 wf=0.828
@@ -39,17 +42,19 @@ xca1_i_1 n2i gp1i gn1i vdd vss ca_out_ninv2
 xca1_i_6 n1q gp1i gn1i vdd vss ca_out_ninv12 wf=0.94
 
 * q path
-* r as eight segments interleaved with the other path's; each is shortened to 25.275 um
-* so that the seven added contact heads keep the value of one 211 um resistor
-xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-xr1_q r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=25.275
-* 17 units of the capacitor array
+* r as eight segments interleaved with the other path's, 24.95 kohm at tt (3.2% above the
+* first cut) with the fixed part at 18 units, so that the eight codes reach 3 mhz at ss_hot
+* and at ff_cold (note on the trim range); 26.12 um a segment, as the seven added contact
+* heads make the chain equal to the second integrator's one 217.8 um resistor
+xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+* 18 units of the capacitor array: each trim bit's first step is then 2/18 of the fixed part
 xc1_q1 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q2 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q3 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
@@ -67,6 +72,7 @@ xc1_q14 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q15 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q16 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q17 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q18 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xt1_q n1q vss trim0 trim1 trim2 trim_bank
 xca1_q x1q vcm ib_q vdd vss gp1q gn1q current_amp
 xca1_q_d n1q gp1q gn1q vdd vss ca_out_inv1 wf=0.828

@@ -79,15 +79,15 @@ set array {
     DBbaABbfFD
     DCccCCccCD
     DFffFFffFD
-    DFfdDFffFD
+    DFffFFffFD
 }
 
-# integrating capacitor: 17 units for the fixed part and 2, 4 and 8 for the trim bits
+# integrating capacitor: 18 units for the fixed part and 2, 4 and 8 for the trim bits
 set unit 16.26
 
 # resistor segments: i then q, in the order ABBA ABBA
 set segments {i q q i i q q i i q q i i q q i}
-set segment_length 25.275
+set segment_length 26.12
 
 set grid_step 0.005
 

@@ -94,3 +94,7 @@ None of these misses is mended yet. The runs are repeated with `make crossings` 
 | startup | 2.091 uA | 1.819 uA | 2.824 uA | 1.374 uA |
 
 The stretch row at +6 MHz is met at every crossing (32.3 dB at worst, ff_rc_high). In midrail_ref the tail sink is 27 mV short at ff_hot_low and the level-shift source is short at every crossing (0.04 to 0.28 V), and X sits 23.8 mV above vcm at ss_rc_low. The two misses stand in signoff/pending under crossings. The trim cover misses of the first cut at ss_rc_low and ff_rc_high are gone, while the five sign-off corners now miss trim cover at ff_cold with the extracted core.
+
+## After the trim range was re-centred
+
+The fixed part of each node went to 18 units and R to 24.95 kOhm (note on the trim range). The response bench alone was run again at the four crossings (`signoff sim benches/crossings.toml response --corner ss_rc_low,ff_rc_high,ff_hot_low,ss_cold_high --samples 0`, core on its schematic). ss_rc_low now reaches 3 MHz (cover 7.43%, code 6), and the trim step at ss_cold_high is 11.31%. ff_rc_high still misses the cover (-5.90%, code 0 at 2.823 MHz), and the image rejection at ss_rc_low is 32.56 dB. The other benches were not run again.

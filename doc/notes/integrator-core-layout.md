@@ -23,14 +23,14 @@ The whole core is 235 by 362.6 um, 0.085 mm2 (`signoff run signoff/integrator_co
 
 ## Capacitors
 
-Every capacitor of the core is a unit of 16.26 by 16.26 um, 0.539 pF at the typical corner. The fixed part of each node is 17 units and the trim bits are 2, 4 and 8 units, so the bits ratio exactly 1:2:4. cells/integrator_core.spice and cells/trim_bank.spice hold the same units as repeated instances. trim_bank is also used on N2I and N2Q, where it keeps its values.
+Every capacitor of the core is a unit of 16.26 by 16.26 um, 0.539 pF at the typical corner. The fixed part of each node is 18 units and the trim bits are 2, 4 and 8 units, so the bits ratio exactly 1:2:4. The fixed part was 17 units in the first drawing; the note on the trim range gives the reason for 18. cells/integrator_core.spice and cells/trim_bank.spice hold the same units as repeated instances. trim_bank is also used on N2I and N2Q, where it keeps its values.
 
-| part | before | units | typical | MIM low | MIM high |
+| part | single device | units | typical | MIM low | MIM high |
 |---|---|---|---|---|---|
-| fixed | one 67.7 um device, 9.207 pF | 17, 9.156 pF | -0.56% | -1.43% | +0.31% |
+| fixed | one 69.66 um device (N2 in complex_biquad), 9.747 pF | 18, 9.694 pF | -0.54% | -1.42% | +0.34% |
 | bit 0 | one 23 um device, 1.072 pF | 2, 1.077 pF | +0.50% | +0.16% | +0.83% |
 
-The figures come from the kit's model in `ngspice -b layout/values.sp`, with parameters_cap_low.spice or parameters_cap_high.spice in place of the nominal file for the corners. The unit size balances the errors of the fixed part and of bit 0 at the typical corner. The kit's edge bias moves from 0.055 to 0.245 um over its corners, and 17 small units carry more edge than one large device, so the fixed part follows the MIM corner a little more than before.
+The figures come from the kit's model in `ngspice -b layout/values.sp`, with parameters_cap_low.spice or parameters_cap_high.spice in place of the nominal file for the corners. The unit size balances the errors of the fixed part and of bit 0 at the typical corner. The kit's edge bias moves from 0.055 to 0.245 um over its corners, and 18 small units carry more edge than one large device, so the fixed part follows the MIM corner a little more than the single device of N2.
 
 The units of each node and bit share one centroid:
 
@@ -42,22 +42,22 @@ D F f b B A a b B D
 D B b a A B b f F D
 D C c c C C c c C D
 D F f f F F f f F D
-D F f d D F f f F D      bottom row
+D F f f F F f f F D      bottom row
 ```
 
-Upper case is the I node and lower case the Q node: F fixed, A, B and C bits 0 to 2, D a dummy. Columns 1, 4, 5 and 8 are I and columns 2, 3, 6 and 7 are Q, so each column carries one node on its metal5 track. The bits lie exactly on the array's centre. Each node needs one dummy to fill its four columns, which leaves the centroid of its fixed part 3.7 um above the centre, and the I and Q fixed parts 1.4 um apart. The dummy columns give the outer node columns the same neighbours as the inner ones. Every dummy has its top plate strapped to its bottom plate on vss, and LVS drops it as a shorted device.
+Upper case is the I node and lower case the Q node: F fixed, A, B and C bits 0 to 2, D a dummy. Columns 1, 4, 5 and 8 are I and columns 2, 3, 6 and 7 are Q, so each column carries one node on its metal5 track. Each node's 32 units fill its four columns, and every part of either node, fixed or bit, has its centroid exactly on the array's centre. (With a fixed part of 17 units each node needed one dummy, which left the fixed parts 3.7 um above the centre and 1.4 um apart.) The dummy columns give the outer node columns the same neighbours as the inner ones. Every dummy has its top plate strapped to its bottom plate on vss, and LVS drops it as a shorted device.
 
 Bottom plates meet metal3 tracks in the gap to the right of their column, one track for each of vss and the bits present in the column, and those tracks run down to the switch bus. The top plate is contacted over only 3% of its width, with its via4 beyond the plate. Magic counts metal4 over a MIM capacitor as wiring capacitance to the bottom plate (84 aF/um2), although the capacitor's own top plate lies between the two. With the full contact the extracted netlist carried 24 fF a unit, 0.9 pF on each node.
 
 ## Resistors
 
-Each R is eight series segments of res_high_po 2.85 by 25.275 um, interleaved as ABBA ABBA with the other path's, so that both have the same centroid and the same number of segments and bends. The seven extra contact heads add 115 Ohm each, so the segments are shorter than 211/8 um and the chain keeps the value of the single 211 um resistor. The schematic carries the same eight segments.
+Each R is eight series segments of res_high_po 2.85 by 26.12 um, interleaved as ABBA ABBA with the other path's, so that both have the same centroid and the same number of segments and bends. The seven extra contact heads add 115 Ohm each, so the segments are shorter than 217.8/8 um and the chain keeps the value of the single 217.8 um resistor of N2 in complex_biquad. The schematic carries the same eight segments. The first drawing had 25.275 um segments (24.18 kOhm); the note on the trim range gives the reason for the change.
 
-| corner | one 211 um device | eight segments |
+| corner | one 217.8 um device | eight segments |
 |---|---|---|
-| typical, 27 C | 24.176 kOhm | +0.001% |
-| low, -40 C | 20.023 kOhm | +0.19% |
-| high, 85 C | 28.441 kOhm | -0.15% |
+| typical, 27 C | 24.951 kOhm | -0.02% |
+| low, -40 C | 20.665 kOhm | +0.17% |
+| high, 85 C | 29.352 kOhm | -0.16% |
 
 The figures come from `ngspice -b layout/values.sp` with the resistor parameter files swapped as for the capacitors. The I chain ends on the outer segments (x1i on the left, n1i on the right) and the Q chain on the next ones in. Neighbouring segments join on metal1 and the others on metal2.
 
