@@ -1,7 +1,8 @@
 PDK_ROOT ?= /opt/pdk
+RUN ?= build/signoff/cadbiquad
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical crossings test pytest signoff
+.PHONY: typical crossings test pytest signoff plots
 
 typical: CONFIG := signoff/cadbiquad.toml
 typical: CORNERS := tt
@@ -34,6 +35,9 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+plots:
+	python3 doc/plots.py $(RUN) doc
 
 # the drawn core, built in an empty folder because Magic loads a stale .mag of the same name
 .PHONY: layout

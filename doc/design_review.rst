@@ -64,7 +64,7 @@ Findings on the plan
      - With a maximally flat response the peak is poorly defined. Two humps 0.25 dB above mid-band let the search put the upper hump at 3 MHz with the band centred near 2.8 MHz.
      - passes an off-centre filter
      - The centre frequency is the midpoint of the outer -3 dB frequencies in the trim search of every bench, in measure.response and in the stability bench. The locked row's description still speaks of the peak, which is listed in signoff/pending.
-     - tests/test_response.py, test_double_hump_uses_outer_half_power_points. The response at tt has two humps near 2.7 and 3.1 MHz (doc/response_tt.png).
+     - tests/test_response.py, test_double_hump_uses_outer_half_power_points. The response at tt has two humps near 2.7 and 3.1 MHz (datasheet, section Curves).
    * - 11
      - With resistors and capacitors high between corners, the code leaves the centre half a step high, and +0.15 of damping on both nodes takes attenuation at +5 MHz to 19.5 dB.
      - misses attenuation_5mhz where no corner looks

@@ -64,9 +64,14 @@ def run_distortion(path):
     return max(distortion(out_i, periods), distortion(out_q, periods))
 
 
-def measure(directory):
+def sweep(directory):
     amplitudes = read_amplitudes(directory / "amplitudes.txt")
     thd = [run_distortion(directory / f"lin_{index}.txt") for index in range(1, len(amplitudes) + 1)]
+    return amplitudes, thd
+
+
+def measure(directory):
+    amplitudes, thd = sweep(directory)
 
     over = [index for index, value in enumerate(thd) if value >= LIMIT]
     if over and over[0] == 0:

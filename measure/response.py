@@ -61,16 +61,29 @@ def ratio_db(numerator, denominator, description):
     return 20 * math.log10(numerator / denominator)
 
 
+def read_pair(directory, code):
+    frequency, out_i, out_q = read_ac(directory / f"resp_p{code}.txt")
+    image_frequency, image_i, image_q = read_ac(directory / f"resp_n{code}.txt")
+    same_grid(frequency, image_frequency, f"resp_p{code}.txt and resp_n{code}.txt")
+    return frequency, (out_i, out_q), (image_i, image_q)
+
+
+# the worse of out_i and out_q at each point
+def image_rejection(wanted, image, description):
+    wanted = np.abs(np.asarray(wanted))
+    image = np.abs(np.asarray(image))
+    if np.any(wanted <= 0) or np.any(image <= 0):
+        raise MeasureError(f"{description}: zero response, no ratio")
+    return np.min(20 * np.log10(wanted / image), axis=0)
+
+
 def measure(directory):
     wanted = {}
     image = {}
     edges = {}
     for code in CODES:
-        frequency, out_i, out_q = read_ac(directory / f"resp_p{code}.txt")
-        image_frequency, image_i, image_q = read_ac(directory / f"resp_n{code}.txt")
-        same_grid(frequency, image_frequency, f"resp_p{code}.txt and resp_n{code}.txt")
+        frequency, (out_i, out_q), image[code] = read_pair(directory, code)
         wanted[code] = (frequency, out_i, out_q)
-        image[code] = (image_i, image_q)
         edges[code] = band_edges(frequency, out_i, f"resp_p{code}.txt v(out_i)")
 
     centre = {code: (low + high) / 2 for code, (low, high) in edges.items()}
@@ -88,12 +101,14 @@ def measure(directory):
     def magnitude(response, at, name):
         return value_at(frequency, np.abs(response), at, f"resp_{name}{chosen}.txt")
 
-    rejection = []
+    rejection = image_rejection(
+        [magnitude(wanted_i, TONE, "p"), magnitude(wanted_q, TONE, "p")],
+        [magnitude(image_i, TONE, "n"), magnitude(image_q, TONE, "n")],
+        f"code {chosen} image",
+    )
     attenuation = {5e6: [], 6e6: []}
-    for name, response, image_response in (("I", wanted_i, image_i), ("Q", wanted_q, image_q)):
+    for name, response in (("I", wanted_i), ("Q", wanted_q)):
         centre_gain = magnitude(response, TONE, "p")
-        image_gain = magnitude(image_response, TONE, "n")
-        rejection.append(ratio_db(centre_gain, image_gain, f"code {chosen} {name} image"))
         for at in attenuation:
             far = magnitude(response, at, "p")
             attenuation[at].append(ratio_db(centre_gain, far, f"code {chosen} {name} at {at / 1e6:g} MHz"))
@@ -106,7 +121,7 @@ def measure(directory):
 
     return [
         ("fc_mhz", centre[chosen] / 1e6),
-        ("irr_db", min(rejection)),
+        ("irr_db", float(rejection)),
         ("atten5_db", min(attenuation[5e6])),
         ("atten6_db", min(attenuation[6e6])),
         ("trim_step_pct", max(steps)),

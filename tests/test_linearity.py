@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.linearity import measure, run_distortion
+from measure.linearity import measure, run_distortion, sweep
 from measure.spicedata import MeasureError
 
 TONE = 3e6
@@ -56,6 +56,24 @@ def test_one_percent_point_takes_the_worse_output(spice, tmp_path, law_i, law_q)
     assert result["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
     assert result["thd_pct_at_5ua"] == pytest.approx(2.5, rel=1e-3)
 
+
+
+def test_sweep_gives_the_worse_output_at_each_amplitude(spice, tmp_path):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0, 10.0], half_square_law, square_law)
+    amplitudes, thd = sweep(tmp_path)
+    assert amplitudes == [1.0, 2.0, 5.0, 10.0]
+    assert thd == pytest.approx([1e-3, 4e-3, 25e-3, 0.1], rel=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [("amplitudes", "amplitudes.txt: missing file"), ("run", "lin_3.txt: empty file")])
+def test_damaged_sweep_fails(spice, tmp_path, damage, message):
+    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0], square_law, square_law)
+    if damage == "amplitudes":
+        (tmp_path / "amplitudes.txt").unlink()
+    else:
+        (tmp_path / "lin_3.txt").write_text("")
+    with pytest.raises(MeasureError, match=message):
+        sweep(tmp_path)
 
 def test_known_distortion(spice, tmp_path):
     write_run(spice, tmp_path, 1, 5.0, 0.004, 0.001)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.response import measure
+from measure.response import image_rejection, measure, read_pair
 from measure.spicedata import MeasureError
 
 GRID = np.linspace(1e6, 7e6, 601)
@@ -74,6 +74,34 @@ def test_image_rejection_takes_the_worse_output(spice, tmp_path, image_i, image_
     write_codes(spice, tmp_path, CENTRES, 3, image_i=image_i, image_q=image_q)
     assert figures(tmp_path)["irr_db"] == pytest.approx(43.17 - 20 * math.log10(2), abs=0.02)
 
+
+
+@pytest.mark.parametrize("image_i, image_q", [(2.0, 1.0), (1.0, 2.0)])
+def test_rejection_against_frequency(spice, tmp_path, image_i, image_q):
+    write_codes(spice, tmp_path, CENTRES, 3, image_i=image_i, image_q=image_q)
+    frequency, wanted, image = read_pair(tmp_path, 3)
+    rejection = image_rejection(wanted, image, "code 3")
+    expected = 20 * np.log10(np.abs(biquad(GRID, 3e6)) / np.abs(biquad(-GRID, 3e6)) / 2)
+    assert frequency == pytest.approx(GRID)
+    assert rejection == pytest.approx(expected, abs=1e-3)
+    assert rejection[np.argmin(np.abs(GRID - 3e6))] == pytest.approx(figures(tmp_path)["irr_db"], abs=1e-6)
+
+
+def test_rejection_of_a_zero_response_fails():
+    with pytest.raises(MeasureError, match="code 3: zero response"):
+        image_rejection([np.ones(3), np.array([1.0, 0.0, 1.0])], [np.ones(3), np.ones(3)], "code 3")
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "resp_n3.txt: missing file"), ("text", "not a number")])
+def test_damaged_pair_fails(spice, tmp_path, damage, message):
+    write_codes(spice, tmp_path, CENTRES, 3)
+    path = tmp_path / "resp_n3.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace("e+", "x+", 1))
+    with pytest.raises(MeasureError, match=message):
+        read_pair(tmp_path, 3)
 
 @pytest.mark.parametrize("half_i, half_q", [(0.6e6, 0.5e6), (0.5e6, 0.6e6)])
 def test_attenuation_takes_the_worse_output(spice, tmp_path, half_i, half_q):

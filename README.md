@@ -36,11 +36,9 @@ The table gives the worst figure over the five corners of the specification, fro
 
 The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin met at every corner. THD is 1.32% already at 0.5 uA peak at tt, the smallest amplitude that the linearity bench applies. With the core extracted the damping of the filter collapses at the slow corners (band 0.16 MHz and +8 dB at 3 MHz at ss_cold), which sets the image rejection, separation and noise there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
-![response at tt](doc/response_tt.png)
+![response at every corner](doc/response_corners.png)
 
-![trim codes at tt](doc/trim_tt.png)
-
-The plots are drawn by `python3 doc/plots.py build/signoff/cadbiquad/spec/response/tt` from an earlier run of the first cut (commit 128de7e) and are not yet drawn again.
+The plots of the datasheet (doc/datasheet.rst) are drawn by `make plots`, here from the clean-clone run of `.ci/run` on commit efc6781.
 
 ## Pins
 
@@ -90,6 +88,7 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
     make crossings  # the shortest bench of each block at the four crossings of benches/crossings.toml
     make layout     # the drawn core, build/layout/integrator_core.gds, from layout/integrator_core.tcl in Magic
     make test       # the measurement tests, signoff run on each configuration in signoff/, and signoff/pending
+    make plots      # the datasheet plots in doc/ from the sign-off run in RUN, build/signoff/cadbiquad by default
 
 `.ci/run` installs what these need and calls `make test` with an empty HOME.
 
