@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 RUN ?= build/signoff/cadbiquad
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical crossings test pytest signoff plots
+.PHONY: typical crossings test pytest signoff plots model records
 
 typical: CONFIG := signoff/cadbiquad.toml
 typical: CORNERS := tt
@@ -30,7 +30,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
@@ -46,3 +46,27 @@ layout:
 	@cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/integrator_core.tcl < /dev/null > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@test -s build/layout/integrator_core.gds
+
+# the verilog-a current amplifier; the model bench compiles its own copy as well
+model:
+	@mkdir -p build/model
+	@openvaf model/current_amp.va -o build/model/current_amp.osdi > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# long records through the model, not run in CI: the trim sweep with the model fitted at each corner,
+# where a run without figures fails the sweep and a missed agreement is only printed,
+# and at tt the thd sweep and the image spectrum; every table is kept in build/records, failures too
+RECORD_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
+records: layout
+	@rm -rf build/records && mkdir -p build/records
+	@status=0; \
+	for corner in $(RECORD_CORNERS); do \
+		echo "model at $$corner"; \
+		signoff sim -j 1 signoff/cadbiquad.toml model --corner $$corner --samples 0 --out build/records/model.$$corner \
+			> build/records/model.$$corner.log 2>&1; \
+	done; \
+	run=build/records/model.tt/spec/model/tt; \
+	python3 model/records.py trim build/records $(RECORD_CORNERS) > build/records/trim.txt 2>&1 || status=1; \
+	python3 model/records.py thd $$run build/records/thd > build/records/thd.txt 2>&1 || status=1; \
+	python3 model/records.py spectrum $$run build/records/spectrum > build/records/spectrum.txt 2>&1 || status=1; \
+	cat build/records/trim.txt build/records/thd.txt build/records/spectrum.txt; \
+	exit $$status

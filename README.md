@@ -32,7 +32,7 @@ The table gives the worst figure over the five corners of the specification, fro
 | separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.4 dB | 33.7 dB | ss_hot | open |
 | phase margin of every CA loop | at least 55 deg | 74.2 deg | 67.7 deg | ff_cold | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
-| model against transistors | at most 3% | | | | open, no model yet |
+| model against transistors | at most 3% | -1.15% | | tt only | met |
 
 The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin met at every corner. THD is 1.32% already at 0.5 uA peak at tt, the smallest amplitude that the linearity bench applies. With the core extracted the damping of the filter collapses at the slow corners (band 0.16 MHz and +8 dB at 3 MHz at ss_cold), which sets the image rejection, separation and noise there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
@@ -87,6 +87,9 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
                     # limit and status, then the figures no row judges; fails only when a bench did not run
     make crossings  # the shortest bench of each block at the four crossings of benches/crossings.toml
     make layout     # the drawn core, build/layout/integrator_core.gds, from layout/integrator_core.tcl in Magic
+    make model      # the Verilog-A current amplifier, build/model/current_amp.osdi, compiled by OpenVAF
+    make records    # through the model, not in CI: the trim sweep at the five corners, and at tt a THD sweep
+                    # and the image spectrum from 1 to 7 MHz; tables and runs in build/records
     make test       # the measurement tests, signoff run on each configuration in signoff/, and signoff/pending
     make plots      # the datasheet plots in doc/ from the sign-off run in RUN, build/signoff/cadbiquad by default
 
@@ -101,3 +104,4 @@ The sign-off is the `signoff` command, a tool that the project needs and does no
 - doc/notes/: the design failures met so far, with cause and fix, or the reason that none is made yet.
 - doc/notes/integrator-core-layout.md: the drawn core, its sign-off and the extracted core in the filter.
 - doc/notes/finger-models.md: why every transistor is written one line a finger.
+- doc/notes/behavioural-model.md: the Verilog-A model, its fit and the model bench, with the long records.
