@@ -14,31 +14,31 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit a915fb6. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The run writes its figures to build/signoff/cadbiquad/spec/values.csv. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 33ccc3c. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 43.3 dB | 33.3 dB | ss_cold | open |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 20.1 dB | sample 32 | open |
-| image rejection at typical (stretch) | at least 40 dB | 43.3 dB | | tt only | met |
-| centre frequency after trim | 2.79 to 3.21 MHz | 2.948 MHz | 3.185 MHz | ff_cold | met |
-| attenuation at +5 MHz | at least 20 dB | 32.3 dB | 23.2 dB | ff_cold | met |
-| attenuation at +6 MHz (stretch) | at least 30 dB | 38.9 dB | 30.7 dB | ff_cold | met |
-| largest trim step | at most 12% | 11.74% | 11.99% | ss_hot | met |
-| trim cover of 3 MHz | at least 0% | 23.9% | -6.2% | ff_cold | open |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.61 nA | 6.53 nA | ff_hot | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | not found | not found | four corners | open |
+| image rejection at 3 MHz | at least 35 dB | 43.1 dB | 33.0 dB | ss_cold | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 17.8 dB | sample 19 | open |
+| image rejection at typical (stretch) | at least 40 dB | 43.1 dB | | tt only | met |
+| centre frequency after trim | 2.79 to 3.21 MHz | 2.979 MHz | 2.875 MHz | ss_cold | met |
+| attenuation at +5 MHz | at least 20 dB | 31.7 dB | 25.8 dB | ff_hot | met |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 38.4 dB | 32.7 dB | ff_hot | met |
+| largest trim step | at most 12% | 11.44% | 11.88% | ff_hot | met |
+| trim cover of 3 MHz | at least 0% | 28.7% | 0.58% | ss_hot | met |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.49 nA | 6.52 nA | ff_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | not found | not found | tt, ss_cold, ss_hot | open |
 | supply power, idle | at most 0.8 mW | 0.716 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.4 dB | 33.7 dB | ss_hot | open |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.9 dB | 34.2 dB | ss_hot | open |
 | phase margin of every CA loop | at least 55 deg | 74.2 deg | 67.7 deg | ff_cold | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
-| model against transistors | at most 3% | -1.15% | | tt only | met |
+| model against transistors, centre frequency | at most 3% | 1.15% | | tt only | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin met at every corner. THD is 1.32% already at 0.5 uA peak at tt, the smallest amplitude that the linearity bench applies. With the core extracted the damping of the filter collapses at the slow corners (band 0.16 MHz and +8 dB at 3 MHz at ss_cold), which sets the image rejection, separation and noise there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin of at least 81.5 degrees at every corner. THD is above 1% already at 0.5 uA peak, the smallest amplitude that the linearity bench applies, at tt, ss_cold and ss_hot (1.31, 3.10 and 1.99%), and reaches 1% at 0.66 uA at ff_hot and 0.50 uA at ff_cold. With the core extracted the damping of the filter collapses at the slow corners (band 0.21 MHz and +9 dB at 3 MHz at ss_hot), which sets the image rejection and separation there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 
-The plots of the datasheet (doc/datasheet.rst) are drawn by `make plots`, here from the clean-clone run of `.ci/run` on commit efc6781.
+The plots of the datasheet are drawn by `make plots`, here from the same run.
 
 ## Pins
 
@@ -75,10 +75,10 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 | change | reason |
 |---|---|
 | single 1.8 V supply with a mid-rail vcm from midrail_ref | one supply in the microcontroller |
-| R = 24 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.2 pF MIM plus trim and parasitics, in units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
+| R = 24.95 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.69 pF MIM plus trim and parasitics, 18 units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
 | input gain of 4 | divides the noise of every later CA and R by 4 at the input |
 | class-AB CAs with a common-gate input and a replica | swing of many times the quiescent current with 2.5 uA per output unit |
-| 3-bit trim of the integrating capacitors | the RC product spreads by 1.85 over process and temperature |
+| 3-bit trim of the integrating capacitors | the centre frequency spreads by about 1.9 over process, temperature and the transistors' own shift |
 | constant-gm bias from the same poly as R | the CA bandwidth, and the lag that it adds, track 1/(R C) |
 
 ## Commands
@@ -99,9 +99,11 @@ The sign-off is the `signoff` command, a tool that the project needs and does no
 
 ## Documents
 
+- doc/datasheet.rst: the reference manual, with every corner, the trim table, the plots, the model and the unmet rows; its tables are generated by doc/tables.py from a sign-off run.
 - doc/design_review.rst: the faults found in the plan and in this design, with the run that covers each.
 - doc/headroom.rst: operating points at the headroom corners.
 - doc/notes/: the design failures met so far, with cause and fix, or the reason that none is made yet.
 - doc/notes/integrator-core-layout.md: the drawn core, its sign-off and the extracted core in the filter.
 - doc/notes/finger-models.md: why every transistor is written one line a finger.
 - doc/notes/behavioural-model.md: the Verilog-A model, its fit and the model bench, with the long records.
+- doc/notes/trim-range.md and doc/notes/extracted-damping.md: the trim range on the drawn core, and the damping of the filter with the core extracted.

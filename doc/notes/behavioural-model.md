@@ -56,7 +56,7 @@ At tt with the extracted core, code 3:
 |---|---|
 | fc_mhz (transistors) | 2.9793 |
 | fc_model_mhz | 2.9451 |
-| fc_error_pct | -1.15 |
+| fc_error_pct (fc_error_signed_pct) | 1.15 (-1.15) |
 | ca1_i +6 (N1Q), in place | 5.967, fu 43.9 MHz |
 | ca1_q -6 (N1I), in place | -5.931, fu 56.1 MHz |
 | ca1_i +6 (N1Q), schematic bench | 5.960, fu 65.9 MHz |
@@ -73,6 +73,19 @@ With the schematic core (`--schematic`), where the same in-place probe and the b
 | ss_hot | 0 | 3.0175 | 3.0245 | +0.23% |
 | ff_cold | 7 | 2.9815 | 2.9898 | +0.28% |
 
+The trim-code sweep of the same run, model against transistors (MHz), each corner fitted at its own corner:
+
+| code | tt model / transistor (MHz) | ss_cold model / transistor (MHz) | ff_hot model / transistor (MHz) | ss_hot model / transistor (MHz) | ff_cold model / transistor (MHz) |
+|---|---|---|---|---|---|
+| 0 | 4.0694 / 4.0583 | 3.2873 / 3.2026 | 4.9198 / 4.9199 | 3.0245 / 3.0175 | 5.6447 / 5.6213 |
+| 1 | 3.6417 / 3.6416 | 2.9619 / 2.8749 | 4.3514 / 4.3976 | 2.7025 / 2.7018 | 5.0593 / 5.0517 |
+| 2 | 3.2753 / 3.2900 | 2.6898 / 2.5981 | 3.8779 / 3.9538 | 2.4269 / 2.4356 | 4.5596 / 4.5709 |
+| 3 | 2.9451 / 2.9793 | 2.4594 / 2.3559 | 3.5281 / 3.5619 | 2.1825 / 2.1974 | 4.1141 / 4.1501 |
+| 4 | 2.6726 / 2.6938 | 2.2622 / 2.1253 | 3.2464 / 3.2602 | 1.9853 / 1.9881 | 3.7305 / 3.7641 |
+| 5 | 2.4645 / 2.4707 | 2.0913 / 1.9382 | 3.0096 / 3.0166 | 1.8308 / 1.8288 | 3.4368 / 3.4466 |
+| 6 | 2.2921 / 2.2908 | 1.9420 / 1.7948 | 2.8063 / 2.8085 | 1.7023 / 1.6975 | 3.1958 / 3.1920 |
+| 7 | 2.1442 / 2.1404 | 1.8105 / 1.6763 | 2.6294 / 2.6294 | 1.5921 / 1.5865 | 2.9898 / 2.9815 |
+
 At ss_cold the model is 2.6 to 8.0% high over the codes, worst at code 7. That is the corner where the damping of the extracted core collapses (note on the damping of the extracted core), and a single pole at 3 MHz for each copy does not follow it.
 
 The THD sweep is a +3 MHz quadrature tone at code 3, 8 us a run:
@@ -81,7 +94,7 @@ The THD sweep is a +3 MHz quadrature tone at code 3, 8 us a run:
 |---|---|---|---|---|---|---|---|---|---|---|
 | THD (%) | 0.37 | 0.71 | 1.22 | 1.42 | 1.29 | 1.13 | 0.85 | 0.66 | 0.50 | 0.41 |
 
-It reaches 1% at 1.55 uA. The transistor filter has 1.32% already at 0.5 uA (linearity bench), because the lag of its CAs falls as the signal grows (note on the loop of the current amplifier), which the model does not have. Above 4 uA of input ca2 senses more than 16 uA, the terms saturate at their range, and the falling THD there is the bound, not the filter. The sweep is therefore a check of the fitted terms below 4 uA, not a linearity figure.
+It reaches 1% at 1.55 uA. The transistor filter has 1.31% already at 0.5 uA at tt (linearity bench), because the lag of its CAs falls as the signal grows (note on the loop of the current amplifier), which the model does not have. Above 4 uA of input ca2 senses more than 16 uA, the terms saturate at their range, and the falling THD there is the bound, not the filter. The sweep is therefore a check of the fitted terms below 4 uA, not a linearity figure.
 
 The image spectrum at code 3 (response to a quadrature input of either sense, dB re 1 V/A on out_i, and the smaller of the I and Q ratios):
 

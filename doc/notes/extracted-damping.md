@@ -41,6 +41,10 @@ The lead on N2 meets the separation row at ss_hot, but the response decks of the
 
 The lead cancels the lag where the lag is large and over-damps the fast corners, whose band then exceeds 1.1 MHz. It lowers the centre at ss_hot so that code 0 no longer reaches 3 MHz. With the damping restored, the I/Q amplitude error of the +-6 couplings sets the image rejection at ss_cold, as in the note on the lead resistor. A lead that does not track the lag of ca1 cannot serve both ends. No lead is built. separation stays in signoff/pending with 34.20 dB.
 
+## More current in ca1
+
+ca1's loop gain at 3 MHz follows its bias. With the bias outputs of bias_gen for ca1_i and ca1_q 1.5 times wider (w = 3 um), in a clone of the project, `signoff sim -j 1 signoff/cadbiquad.toml power --corner tt` gives 0.811 mW, over the specification's 0.8 mW, and `signoff sim -j 1 signoff/cadbiquad.toml response --corner ss_hot --samples 0` gives a band of 0.26 MHz (0.21 before) with +7.7 dB at 3 MHz. Code 0 then centres at 2.955 MHz, so trim_cover falls to -1.49%. The two amplifiers of the core draw about 0.19 mW at their present bias, so the power limit leaves no room for the loop gain that the slow corners need.
+
 ## What would mend it
 
 The lag must fall at the slow corners rather than be cancelled. That needs more loop gain at 3 MHz for ca1 with its matched lines and the extracted wiring, or a compensation that tracks the lag (a lead set by the same bias that sets the loop's gain). Neither is built.

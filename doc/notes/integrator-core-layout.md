@@ -19,7 +19,7 @@ From the bottom up:
 | core bus | one metal3 track for each net that leaves a block, and the port labels | 10 um |
 | amplifiers | ca1_i and ca1_q, mirror images, seven rows each | the rest of the height |
 
-The whole core is 235 by 362.6 um, 0.085 mm2 (`signoff run signoff/integrator_core.toml`, figure integrator_core.area_um2). The dummy columns and the gaps that the MIM spacing rules ask for (1.2 um from a bottom plate to any other metal3) make it larger than the 0.06 mm2 of the plan.
+The whole core is 235 by 363 um, 0.085 mm2 (`signoff run signoff/integrator_core.toml`, figure integrator_core.area_um2). The dummy columns and the gaps that the MIM spacing rules ask for (1.2 um from a bottom plate to any other metal3) make it larger than the 0.06 mm2 of the plan.
 
 ## Capacitors
 
@@ -82,20 +82,20 @@ Every device has its own guard ring. Each pin is led straight up on metal2 to a 
 | check | result | run |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/integrator_core.toml` |
-| LVS | 356 devices and 12 ports match | same |
-| area | 85215 um2 | same |
-| wiring capacitance, extracted | 2640 fF | same |
+| LVS | 358 devices and 12 ports match | same |
+| area | 85413 um2 | same |
+| wiring capacitance, extracted | 2645 fF | same |
 | layout fault (one trim unit on the other bank's switch) | caught by lvs | same |
 
-These figures come from `.ci/run` on a clean clone of commit a915fb6, where the run took about 80 s with the fault. The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
+These figures come from `.ci/run` on a clean clone of commit 33ccc3c, with the fixed part of 18 units and segments of 26.12 um (note on the trim range). The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
 
 | corner | ca1_i | ca1_q |
 |---|---|---|
-| tt | 86.1 deg | 86.0 deg |
-| ss_cold | 88.0 deg | 81.8 deg |
-| ff_hot | 92.4 deg | 92.5 deg |
-| ss_hot | 86.6 deg | 86.5 deg |
-| ff_cold | 85.8 deg | 85.6 deg |
+| tt | 85.8 deg | 85.7 deg |
+| ss_cold | 87.7 deg | 81.5 deg |
+| ff_hot | 92.1 deg | 92.2 deg |
+| ss_hot | 86.2 deg | 86.2 deg |
+| ff_cold | 85.5 deg | 85.3 deg |
 
 Wiring capacitance of the nets that set the filter, extracted from the first drawing (before the bias devices were widened):
 
