@@ -263,6 +263,29 @@ def fixture(netlist, instance):
     }
 
 
+# drive for each sensed amplitude, from the small-signal run at 3 mhz
+def amplitude_settings():
+    control = []
+    for amplitude in AMPLITUDES_UA:
+        control += [f"let amplitude = {amplitude}e-6 / sensed", f"set amplitude_{amplitude} = $&amplitude"]
+    return control
+
+
+# transients at the linearity supply, drains swinging as in the filter
+def harmonic_runs(name, currents, corner_vdd):
+    control = [f"alterparam supply = {min(corner_vdd, LINEARITY_VDD):g}"]
+    for amplitude in AMPLITUDES_UA:
+        control += [
+            "destroy all",
+            f"alterparam drive_amplitude = $amplitude_{amplitude}",
+            f"alterparam swing = {amplitude * 1e-6 * R_NOMINAL:g}",
+            "reset",
+            f"tran {STEP:.4g} {SETTLE + PERIODS / TONE + 2 * STEP:.6g} {SETTLE - 1 / TONE:.6g} {STEP:.4g}",
+            f"wrdata {name}_large_{amplitude}.txt {' '.join(currents)}",
+        ]
+    return control
+
+
 def deck(name, cells, setup, corner_vdd):
     copies = setup["copies"]
     x_vector = f"v({setup['x']})"
@@ -277,8 +300,7 @@ def deck(name, cells, setup, corner_vdd):
         f"wrdata {name}_small.txt {x_vector} {' '.join(currents)}",
         "let sensed = mag(i(vsense)[1])",
     ]
-    for amplitude in AMPLITUDES_UA:
-        control += [f"let amplitude = {amplitude}e-6 / sensed", f"set amplitude_{amplitude} = $&amplitude"]
+    control += amplitude_settings()
     for index, copy in enumerate(copies):
         control += [
             f"noise v(noise_{copy}) {setup['driver']} lin 3 2.9meg 3.1meg 1",
@@ -297,16 +319,7 @@ def deck(name, cells, setup, corner_vdd):
             "ac dec 40 10k 2g",
             f"wrdata {name}_tian_{run}.txt {x_vector} {probe}",
         ]
-    control += ["alterparam tian_i = 0", f"alterparam supply = {min(corner_vdd, LINEARITY_VDD):g}"]
-    for amplitude in AMPLITUDES_UA:
-        control += [
-            "destroy all",
-            f"alterparam drive_amplitude = $amplitude_{amplitude}",
-            f"alterparam swing = {amplitude * 1e-6 * R_NOMINAL:g}",
-            "reset",
-            f"tran {STEP:.4g} {SETTLE + PERIODS / TONE + 2 * STEP:.6g} {SETTLE - 1 / TONE:.6g} {STEP:.4g}",
-            f"wrdata {name}_large_{amplitude}.txt {' '.join(currents)}",
-        ]
+    control += ["alterparam tian_i = 0"] + harmonic_runs(name, currents, corner_vdd)
 
     text = [
         f"current amplifier bench, {name}",

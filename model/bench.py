@@ -13,12 +13,10 @@ sys.path.insert(0, str(ROOT))
 from benches.ca import (  # noqa: E402
     AMPLITUDES_UA,
     DRIFT_LIMIT,
-    LINEARITY_VDD,
     PERIODS,
-    R_NOMINAL,
-    SETTLE,
-    STEP,
+    amplitude_settings,
     fixture,
+    harmonic_runs,
     schematic_core,
 )
 from benches.stability import (  # noqa: E402
@@ -274,8 +272,7 @@ def characterisation_deck(name, cells, setup, corner_vdd):
         f"wrdata {name}_drive.txt {x_vector} {' '.join(currents)}",
         "let sensed = mag(i(vsense)[1])",
     ]
-    for amplitude in AMPLITUDES_UA:
-        control += [f"let amplitude = {amplitude}e-6 / sensed", f"set amplitude_{amplitude} = $&amplitude"]
+    control += amplitude_settings()
 
     # output admittance of each copy, with the input at rest
     control.append("alterparam drive_ac = 0")
@@ -290,16 +287,7 @@ def characterisation_deck(name, cells, setup, corner_vdd):
 
     # harmonics at the linearity supply, drains swinging as in the filter
     control += [*(f"alterparam probe_{copy} = 0" for copy in copies)]
-    control.append(f"alterparam supply = {min(corner_vdd, LINEARITY_VDD):g}")
-    for amplitude in AMPLITUDES_UA:
-        control += [
-            "destroy all",
-            f"alterparam drive_amplitude = $amplitude_{amplitude}",
-            f"alterparam swing = {amplitude * 1e-6 * R_NOMINAL:g}",
-            "reset",
-            f"tran {STEP:.4g} {SETTLE + PERIODS / TONE + 2 * STEP:.6g} {SETTLE - 1 / TONE:.6g} {STEP:.4g}",
-            f"wrdata {name}_large_{amplitude}.txt {' '.join(currents)}",
-        ]
+    control += harmonic_runs(name, currents, corner_vdd)
 
     text = [
         f"model bench, characterisation of {name}",
