@@ -321,25 +321,29 @@ def deck(name, cells, setup, corner_vdd):
         ]
     control += ["alterparam tian_i = 0"] + harmonic_runs(name, currents, corner_vdd)
 
-    text = [
-        f"current amplifier bench, {name}",
+    text = fixture_deck(f"current amplifier bench, {name}", cells, setup, phases, setup["lines"], control)
+    outputs = [f"{name}_small.txt", f"{name}_tian_1.txt", f"{name}_tian_2.txt"]
+    outputs += [f"{name}_noise_{copy}.txt" for copy in copies]
+    outputs += [f"{name}_large_{amplitude}.txt" for amplitude in AMPLITUDES_UA]
+    return text, outputs
+
+
+def fixture_deck(title, cells, setup, parameters, lines, control):
+    return "\n".join([
+        title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {cells}",
-        f".param supply={{vdd}} drive_ac=1 drive_amplitude=0 swing=0 tian_v=0 tian_i=0 {phases}",
+        f".param supply={{vdd}} drive_ac=1 drive_amplitude=0 swing=0 tian_v=0 tian_i=0 {parameters}",
         f"vdd {setup['vdd']} 0 {{supply}}",
         f"vss {setup['vss']} 0 0",
         "vmid mid 0 {supply/2}",
-        *setup["lines"],
+        *lines,
         ".control",
         *control,
         ".endc",
         ".end",
         "",
-    ]
-    outputs = [f"{name}_small.txt", f"{name}_tian_1.txt", f"{name}_tian_2.txt"]
-    outputs += [f"{name}_noise_{copy}.txt" for copy in copies]
-    outputs += [f"{name}_large_{amplitude}.txt" for amplitude in AMPLITUDES_UA]
-    return "\n".join(text), outputs
+    ])
 
 
 def phase_deg(value):

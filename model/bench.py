@@ -16,6 +16,7 @@ from benches.ca import (  # noqa: E402
     PERIODS,
     amplitude_settings,
     fixture,
+    fixture_deck,
     harmonic_runs,
     schematic_core,
 )
@@ -289,24 +290,10 @@ def characterisation_deck(name, cells, setup, corner_vdd):
     control += [*(f"alterparam probe_{copy} = 0" for copy in copies)]
     control += harmonic_runs(name, currents, corner_vdd)
 
-    text = [
-        f"model bench, characterisation of {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {cells}",
-        f".param supply={{vdd}} drive_ac=1 drive_amplitude=0 swing=0 tian_v=0 tian_i=0 {phases} {probes}",
-        f"vdd {setup['vdd']} 0 {{supply}}",
-        f"vss {setup['vss']} 0 0",
-        "vmid mid 0 {supply/2}",
-        *lines,
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ]
+    text = fixture_deck(f"model bench, characterisation of {name}", cells, setup, f"{phases} {probes}", lines, control)
     outputs = [f"{name}_drive.txt"] + [f"{name}_output_{copy}.txt" for copy in copies]
     outputs += [f"{name}_large_{amplitude}.txt" for amplitude in AMPLITUDES_UA]
-    return "\n".join(text), outputs
+    return text, outputs
 
 
 def fit(folder, name, setup):
