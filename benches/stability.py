@@ -20,6 +20,9 @@ PROBE = "current_amp_probe"
 AMPLIFIERS = ["xin_i", "xin_q", "xca1_i", "xca1_q", "xca2_i", "xca2_q"]
 CORE = "integrator_core"
 CORE_AMPLIFIERS = {"xca1_i": "ca1_i", "xca1_q": "ca1_q"}
+MIDRAIL = "midrail_ref"
+MIDRAIL_SENSE = "xa2"
+MIDRAIL_OUTPUT = "vcm"
 # the x stage, one device a finger
 DRIVERS = re.compile(r"^x[pn]0(_\d+)?$")
 CODES = range(8)
@@ -320,6 +323,38 @@ def switch_to_probe(netlist, instance):
     return probed, ".".join(["v"] + path + [instance, "vtian"])
 
 
+def with_midrail_probe(netlist):
+    """Splits vcm at the gate of the error amplifier's sense device with Tian's probe, the gate on the x side."""
+    found = [name for _, name, _, child in netlist.instances(TOP) if child == MIDRAIL]
+    if len(found) != 1:
+        raise MeasureError(f"{TOP} holds {len(found)} instances of {MIDRAIL}, expected one")
+    index, nodes, _ = instance_line(netlist, MIDRAIL, MIDRAIL_SENSE)
+    if len(nodes) < 2 or nodes[1] != MIDRAIL_OUTPUT:
+        raise MeasureError(f"{MIDRAIL_SENSE} of {MIDRAIL} has no gate on {MIDRAIL_OUTPUT}")
+    sense = f"{MIDRAIL_OUTPUT}_sense"
+    if sense in netlist.nodes(MIDRAIL):
+        raise MeasureError(f"subckt {MIDRAIL} already has a node {sense}")
+
+    probed = netlist.copy()
+    words = probed.lines[index].split()
+    words[2] = sense
+    probed.lines[index] = " ".join(words)
+    _, end = probed.subckts()[MIDRAIL]
+    probed.lines[end:end] = [
+        f"vtian {sense} {MIDRAIL_OUTPUT} dc 0 ac {{tian_v}}",
+        f"itian 0 {sense} dc 0 ac {{tian_i}}",
+    ]
+    path = f"xdut.{found[0]}"
+    return probed, f"v({path}.{sense})", f"i(v.{path}.vtian)"
+
+
+def midrail_gain(folder, netlist, code):
+    probed, sense_vector, probe_vector = with_midrail_probe(netlist)
+    cells = folder / f"stability_{MIDRAIL}.spice"
+    cells.write_text(probed.text())
+    return probe_margin(folder, cells, code, MIDRAIL, sense_vector, probe_vector, "stability bench")
+
+
 def deck(title, cells, code, drive, control):
     bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(3))
     return "\n".join(
@@ -494,10 +529,12 @@ def main():
                 margins[instance] = loop_margin(folder, netlist, core_path(netlist), code, CORE_AMPLIFIERS[instance])
             else:
                 margins[instance] = loop_gain(folder, netlist, code, instance)
+        midrail_margin = midrail_gain(folder, netlist, code)
 
         lines = [format_figure("code", code), format_figure("fc_mhz", centre / 1e6)]
         lines += [format_figure("pm_deg", margins[instance]) for instance in AMPLIFIERS]
         lines += [format_figure(f"pm_deg_{instance}", margins[instance]) for instance in AMPLIFIERS]
+        lines.append(format_figure("midrail_pm_deg", midrail_margin))
         if flat:
             print("stability: note: the core is extracted, so the lag of ca1's cross-couplings is not measured", file=sys.stderr)
         else:

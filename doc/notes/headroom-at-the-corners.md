@@ -14,4 +14,4 @@ None of these is fixed yet. Every row still passes at those corners except the o
 
 The replica sink and the amplifier tail were mended with the reworked CA (doc/headroom.rst). The level-shift source xps is still short: its drain na sits one follower Vgs above vcm, and its source one resistor drop (about 0.2 V at 2 uA) below vdd. From `signoff sim -j 1 signoff/cadbiquad.toml headroom --corner ss_cold,ff_hot --samples 0` on commit dce9716, xps carries 0.88 uA of its 2 uA at ss_cold with a margin of -0.117 V, and -0.207 V at ff_hot.
 
-A follower four times wider (24 fingers of xno instead of 6, in a clone of the project) lowers its Vgs by 48 mV at ss_cold and 65 mV at ff_hot. The same run then gives xps -0.072 V at ss_cold (1.10 uA) and -0.144 V at ff_hot. That is not enough, and the change is not kept: no bench measures the margin of the loop of midrail_ref, whose output stage it widens. A degeneration of xps alone that is smaller than that of its diode xpb would change the mirror ratio, so the remaining fix is a level shifter whose drain is not tied to the follower's gate (for example a pfet follower from g into na with xps as its load, taken from a lower node), which is not built.
+A follower four times wider (24 fingers of xno instead of 6) lowers its Vgs by 48 mV at ss_cold and 65 mV at ff_hot. The same bench then gives xps -0.072 V at ss_cold (1.10 uA) and -0.144 V at ff_hot. The stability bench breaks the loop of midrail_ref at the gate of xa2 and prints midrail_pm_deg: 76.6 and 75.3 degrees at ss_cold and ff_hot before the change, 75.8 and 75.3 degrees after it (`signoff sim -j 1 signoff/cadbiquad.toml stability --corner ss_cold`, and the same at ff_hot, in a clone of the project). The wider follower is kept. It does not close the margin. A degeneration of xps alone that is smaller than that of its diode xpb would change the mirror ratio, so the remaining fix is a level shifter whose drain is not tied to the follower's gate, which is not built.
