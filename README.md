@@ -14,27 +14,27 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 33ccc3c. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 1230721. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 43.1 dB | 33.0 dB | ss_cold | open |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 17.8 dB | sample 19 | open |
-| image rejection at typical (stretch) | at least 40 dB | 43.1 dB | | tt only | met |
-| centre frequency after trim | 2.79 to 3.21 MHz | 2.979 MHz | 2.875 MHz | ss_cold | met |
+| image rejection at 3 MHz | at least 35 dB | 43.0 dB | 32.8 dB | ss_cold | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 17.5 dB | sample 19 | open |
+| image rejection at typical (stretch) | at least 40 dB | 43.0 dB | | tt only | met |
+| centre frequency after trim | 2.79 to 3.21 MHz | 2.979 MHz | 2.874 MHz | ss_cold | met |
 | attenuation at +5 MHz | at least 20 dB | 31.7 dB | 25.8 dB | ff_hot | met |
 | attenuation at +6 MHz (stretch) | at least 30 dB | 38.4 dB | 32.7 dB | ff_hot | met |
-| largest trim step | at most 12% | 11.44% | 11.88% | ff_hot | met |
-| trim cover of 3 MHz | at least 0% | 28.7% | 0.58% | ss_hot | met |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.49 nA | 6.52 nA | ff_hot | open |
+| largest trim step | at most 12% | 11.44% | 11.87% | ff_hot | met |
+| trim cover of 3 MHz | at least 0% | 28.7% | 0.60% | ss_hot | met |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.48 nA | 6.50 nA | ff_hot | open |
 | input at 1% THD, 1.7 V | at least 5 uA peak | not found | not found | tt, ss_cold, ss_hot | open |
-| supply power, idle | at most 0.8 mW | 0.716 mW | | tt only | met |
+| supply power, idle | at most 0.8 mW | 0.717 mW | | tt only | met |
 | separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.9 dB | 34.2 dB | ss_hot | open |
 | phase margin of every CA loop | at least 55 deg | 74.2 deg | 67.7 deg | ff_cold | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
-| model against transistors, centre frequency | at most 3% | 1.15% | | tt only | met |
+| model against transistors, centre frequency | at most 3% | 1.07% | | tt only | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin of at least 81.5 degrees at every corner. THD is above 1% already at 0.5 uA peak, the smallest amplitude that the linearity bench applies, at tt, ss_cold and ss_hot (1.31, 3.10 and 1.99%), and reaches 1% at 0.66 uA at ff_hot and 0.50 uA at ff_cold. With the core extracted the damping of the filter collapses at the slow corners (band 0.21 MHz and +9 dB at 3 MHz at ss_hot), which sets the image rejection and separation there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin of at least 81.2 degrees at every corner. THD is above 1% already at 0.5 uA peak, the smallest amplitude that the linearity bench applies, at tt, ss_cold and ss_hot (1.32, 3.09 and 1.99%), and reaches 1% at 0.66 uA at ff_hot and 0.50 uA at ff_cold. The stability bench also breaks the loop of midrail_ref, with at least 74.7 degrees of margin at every corner. With the core extracted the damping of the filter collapses at the slow corners (band 0.21 MHz and +9 dB at 3 MHz at ss_hot), which sets the image rejection and separation there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 

@@ -50,7 +50,7 @@ The bench prints fc_error_pct (the size of the model's error against the transis
 
 ## Results
 
-At tt with the extracted core, code 3:
+At tt with the extracted core, code 3 (`signoff sim signoff/cadbiquad.toml model --corner tt` with the cells of commit efc6781):
 
 | figure | value |
 |---|---|
@@ -63,7 +63,7 @@ At tt with the extracted core, code 3:
 
 With the schematic core (`--schematic`), where the same in-place probe and the bench alone agree within 0.1% in gain and 1.5% in pole, the model is within 0.4% of the transistors at every code (+0.27% at code 2, the code chosen). With the extracted core, the model fitted on the schematic core alone was 4.4% low. The rest of the error at tt is in the damping. The model's band is 0.57 MHz at code 3 against 0.47 MHz on transistors, and its lower edge lies lower.
 
-`make records` runs the bench at the five corners and, from the tt run, a THD sweep and the image spectrum through the model. Its tables are in build/records. From one run of that target:
+`make records` runs the bench at the five corners and, from the tt run, a THD sweep and the image spectrum through the model. Its tables are in build/records. From one run of that target, with the cells of commit efc6781:
 
 | corner | code | transistors (MHz) | model (MHz) | error |
 |---|---|---|---|---|

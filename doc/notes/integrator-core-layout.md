@@ -87,14 +87,14 @@ Every device has its own guard ring. Each pin is led straight up on metal2 to a 
 | wiring capacitance, extracted | 2645 fF | same |
 | layout fault (one trim unit on the other bank's switch) | caught by lvs | same |
 
-These figures come from `.ci/run` on a clean clone of commit 33ccc3c, with the fixed part of 18 units and segments of 26.12 um (note on the trim range). The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
+These figures come from `.ci/run` on a clean clone of commit 1230721, with the fixed part of 18 units and segments of 26.12 um (note on the trim range). The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
 
 | corner | ca1_i | ca1_q |
 |---|---|---|
 | tt | 85.8 deg | 85.7 deg |
-| ss_cold | 87.7 deg | 81.5 deg |
+| ss_cold | 87.7 deg | 81.2 deg |
 | ff_hot | 92.1 deg | 92.2 deg |
-| ss_hot | 86.2 deg | 86.2 deg |
+| ss_hot | 86.2 deg | 86.1 deg |
 | ff_cold | 85.5 deg | 85.3 deg |
 
 Wiring capacitance of the nets that set the filter, extracted from the first drawing (before the bias devices were widened):
