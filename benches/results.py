@@ -107,7 +107,8 @@ def read_status(path):
         return None
 
 
-def read_values(path):
+# each row's points, as (where, value)
+def read_points(path):
     try:
         with open(path, newline="") as stream:
             table = list(csv.reader(stream))
@@ -115,15 +116,19 @@ def read_values(path):
         raise ResultsError(f"{path}: missing")
     if not table or table[0] != VALUES_HEADER:
         raise ResultsError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    values = {}
+    points = {}
     for line in table[1:]:
         if len(line) != len(VALUES_HEADER):
             raise ResultsError(f"{path}: line {line} has {len(line)} fields")
         try:
-            values.setdefault(line[0], []).append(float(line[2]))
+            points.setdefault(line[0], []).append((line[1], float(line[2])))
         except ValueError:
             raise ResultsError(f"{path}: {line[2]!r} is not a number")
-    return values
+    return points
+
+
+def read_values(path):
+    return {row: [value for _, value in points] for row, points in read_points(path).items()}
 
 
 # one run folder for each point, the corner with the conditions of a row's at = {...}

@@ -36,12 +36,12 @@ SPICEINIT = [
     "set ngbehavior=hsa",
 ]
 
-FIXTURE = """xdut vdd vss in_i in_q out_i out_q vcm trim0 trim1 trim2 complex_biquad
+# the specification's source and load around the filter, trim pins through 1 kohm
+FIXTURE = """xdut vdd vss in_i in_q out_i out_q vcm trim0 trim1 trim2 {subckt}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vmid mid 0 {{vdd/2}}
-iin_i mid in_i dc 0 ac {drive}
-iin_q mid in_q dc 0 ac {drive} -90
+{sources}
 rs_i in_i mid 20k
 cs_i in_i mid 1p
 rs_q in_q mid 20k
@@ -58,6 +58,15 @@ vb2 d2 0 dc {{b2*vdd}} pwl(0 0 20n 0 21n {{b2*vdd}})
 rb2 d2 trim2 1k
 """
 FIXTURE_NODES = "vdd vss in_i in_q out_i out_q vcm trim0 trim1 trim2".split()
+
+
+def filter_fixture(sources, subckt=TOP):
+    return FIXTURE.format(sources=sources, subckt=subckt)
+
+
+# quadrature ac drive, q lags i
+def ac_sources(drive):
+    return f"iin_i mid in_i dc 0 ac {drive}\niin_q mid in_q dc 0 ac {drive} -90"
 
 LOG_FAILURES = re.compile(
     r"(?im)^.*(\berror\b|aborted|singular matrix|timestep too small|no such vector|"
@@ -363,7 +372,7 @@ def deck(title, cells, code, drive, control):
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {cells}",
             f".param {bits} tian_v=0 tian_i=0",
-            FIXTURE.format(drive=drive),
+            filter_fixture(ac_sources(drive)),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

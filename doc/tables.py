@@ -3,7 +3,6 @@
     python3 doc/tables.py build/signoff/cadbiquad COMMIT > doc/datasheet_tables.rst
 """
 
-import csv
 import re
 import statistics
 import sys
@@ -11,6 +10,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.results import ResultsError, read_points  # noqa: E402
+
 SPECIFICATION = ROOT / "signoff" / "cadbiquad.limits.toml"
 CODES = range(8)
 SEARCH = re.compile(r"^search code (\d) centre (\S+)$", re.M)
@@ -29,19 +31,9 @@ def specification():
 
 def read_values(path):
     try:
-        with open(path, newline="") as stream:
-            lines = list(csv.reader(stream))
-    except OSError:
-        fail(f"{path}: missing")
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        fail(f"{path}: not a values table")
-    values = {}
-    for line in lines[1:]:
-        try:
-            values.setdefault(line[0], []).append((line[1], float(line[2])))
-        except (IndexError, ValueError):
-            fail(f"{path}: unreadable line {line}")
-    return values
+        return read_points(path)
+    except ResultsError as error:
+        fail(str(error))
 
 
 def limit(row):
@@ -98,7 +90,7 @@ def mismatch(rows, values):
     for row in rows:
         if not row.get("samples"):
             continue
-        samples = [(where, value) for where, value in values.get(row["name"], [])]
+        samples = values.get(row["name"], [])
         if not samples:
             fail(f"no samples of {row['name']}")
         where, least = min(samples, key=lambda sample: sample[1])

@@ -22,13 +22,14 @@ from benches.ca import (  # noqa: E402
 )
 from benches.stability import (  # noqa: E402
     CORE,
-    FIXTURE,
     SPICEINIT,
     TOP,
+    ac_sources,
     add_ammeter,
     add_probe_cell,
     check_defined,
     core_is_flat,
+    filter_fixture,
     full_netlist,
     instance_line,
     positional,
@@ -269,7 +270,7 @@ def characterisation_deck(name, cells, setup, corner_vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {x_vector} {' '.join(currents)}",
-        "ac lin 3 2.9meg 3.1meg",
+        TONE_SWEEP,
         f"wrdata {name}_drive.txt {x_vector} {' '.join(currents)}",
         "let sensed = mag(i(vsense)[1])",
     ]
@@ -282,7 +283,7 @@ def characterisation_deck(name, cells, setup, corner_vdd):
             "destroy all",
             *(f"alterparam probe_{other} = {int(other == copy)}" for other in copies),
             "reset",
-            "ac lin 3 2.9meg 3.1meg",
+            TONE_SWEEP,
             f"wrdata {name}_output_{copy}.txt i(vcopy_{copy})",
         ]
 
@@ -336,7 +337,7 @@ def filter_deck(title, includes, subckt, control):
     text += [f".include {path}" for path in includes]
     text += [
         ".param b0=0 b1=0 b2=0 tian_v=0 tian_i=0",
-        FIXTURE.format(drive=1).replace(f" {TOP}\n", f" {subckt}\n", 1),
+        filter_fixture(ac_sources(1), subckt),
         *control,
         ".end",
         "",

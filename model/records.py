@@ -8,8 +8,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.stability import SPICEINIT, simulate  # noqa: E402
+from benches.stability import SPICEINIT, filter_fixture, simulate  # noqa: E402
 from measure.amplifier import read_figures  # noqa: E402
+from model.bench import MODEL_TOP  # noqa: E402
 from measure.linearity import LIMIT, read_amplitudes, run_distortion  # noqa: E402
 from measure.linearity import measure as linearity  # noqa: E402
 from measure.response import ratio_db  # noqa: E402
@@ -18,27 +19,6 @@ from measure.spicedata import MeasureError, read_ac, value_at  # noqa: E402
 CODES = range(8)
 AMPLITUDES_UA = [0.5, 1, 2, 4, 5, 6, 8, 10, 13, 16]
 SPECTRUM_MHZ = [1 + 0.5 * step for step in range(13)]
-
-BENCH = """xdut vdd vss in_i in_q out_i out_q vcm trim0 trim1 trim2 complex_biquad_model
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vmid mid 0 {{vdd/2}}
-{sources}
-rs_i in_i mid 20k
-cs_i in_i mid 1p
-rs_q in_q mid 20k
-cs_q in_q mid 1p
-rl_i out_i mid 2k
-cl_i out_i mid 0.5p
-rl_q out_q mid 2k
-cl_q out_q mid 0.5p
-vb0 d0 0 dc {{b0*vdd}} pwl(0 0 20n 0 21n {{b0*vdd}})
-vb1 d1 0 dc {{b1*vdd}} pwl(0 0 20n 0 21n {{b1*vdd}})
-vb2 d2 0 dc {{b2*vdd}} pwl(0 0 20n 0 21n {{b2*vdd}})
-rb0 d0 trim0 1k
-rb1 d1 trim1 1k
-rb2 d2 trim2 1k
-"""
 
 # quadrature tone, q lags i
 TONE_SOURCES = """iin_i mid in_i dc 0 sin(0 {amp} 3meg 0 0 90)
@@ -71,7 +51,7 @@ def deck(title, view, osdi, code, sources, parameters, control):
             title,
             f".include {view}",
             f".param {bits} {parameters}",
-            BENCH.format(sources=sources),
+            filter_fixture(sources, MODEL_TOP),
             ".control",
             f"pre_osdi {osdi}",
             "set wr_singlescale",
