@@ -17,3 +17,7 @@ Each attempt is the 40-sample run of the response bench at tt and 1.7 V, `signof
 | 3 | attempt 1 with the X stage, the references and every copy of ca1_i and ca1_q at L = 1 um | 17.84 dB (sample 39) | 28.62 dB | 26 |
 
 Twice the area on the input gain or on ca1 moves the distribution by about a decibel. Attempt 3 also slows ca1's loop, which leaves a band of 0.66 MHz and 32.7 dB of image rejection at ss_cold in the nominal run, so it cannot be kept whatever its mismatch. The spread comes from many copies at once: ca2's damping and cross-coupling copies, the +1 couplings and the output copies each carry 4 to 12% of sigma. The plan's estimate of the area needed (0.7% on the input gain and ca1, 4% on the rest) is about forty times today's on the matched lines, which the loops cannot drive within the power limit. The row stays open. The design as committed, written finger by finger with integrator_core extracted, gives 20.10 dB in the worst sample (sample 32), 25 of 40 below 30 dB (`signoff run signoff/cadbiquad.toml`).
+
+## After the trim range was re-centred
+
+With the fixed part at 18 units and R at 24.95 kOhm (note on the trim range), the sign-off run of commit 1230721 gives 17.50 dB in the worst sample (sample 19), a median of 27.6 dB and 28 samples below 30 dB, against 20.10 dB, 29.2 dB and 25 in the run of a915fb6. The samples draw the same seeds, but each is trimmed to its own code, and the codes chosen moved with the range. Which copies set the worse samples was not analysed. The row stays in signoff/pending.
