@@ -8,14 +8,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.stability import (  # noqa: E402
+from benches.netlist import (  # noqa: E402
     AMPLIFIER,
     CORE,
-    Netlist,
     GROUNDS,
     PROBE,
-    SPICEINIT,
     TOP,
+    Netlist,
     add_probe_cell,
     check_defined,
     core_is_flat,
@@ -25,7 +24,9 @@ from benches.stability import (  # noqa: E402
     locate_subckt,
     phase_margin,
     positional,
+    prepare,
     simulate,
+    tian_runs,
 )
 from measure.amplifier import (  # noqa: E402
     at_tone,
@@ -310,15 +311,7 @@ def deck(name, cells, setup, corner_vdd):
 
     # noise fails under a save list, so the list starts after it
     control += [f"save {x_vector} {probe} {' '.join(currents)}", "alterparam drive_ac = 0"]
-    for run, (voltage, current) in enumerate(((1, 0), (0, 1)), start=1):
-        control += [
-            "destroy all",
-            f"alterparam tian_v = {voltage}",
-            f"alterparam tian_i = {current}",
-            "reset",
-            "ac dec 40 10k 2g",
-            f"wrdata {name}_tian_{run}.txt {x_vector} {probe}",
-        ]
+    control += tian_runs(f"{name}_tian_", [x_vector, probe])
     control += ["alterparam tian_i = 0"] + harmonic_runs(name, currents, corner_vdd)
 
     text = fixture_deck(f"current amplifier bench, {name}", cells, setup, phases, setup["lines"], control)
@@ -334,9 +327,9 @@ def fixture_deck(title, cells, setup, parameters, lines, control):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {cells}",
         f".param supply={{vdd}} drive_ac=1 drive_amplitude=0 swing=0 tian_v=0 tian_i=0 {parameters}",
-        f"vdd {setup['vdd']} 0 {{supply}}",
-        f"vss {setup['vss']} 0 0",
-        "vmid mid 0 {supply/2}",
+        f"vdd {setup['vdd']} 0 dc {{supply}}",
+        f"vss {setup['vss']} 0 dc 0",
+        "vmid mid 0 dc {supply/2}",
         *lines,
         ".control",
         *control,
@@ -430,9 +423,7 @@ def main():
         netlist = schematic_core(full_netlist())
         check_defined(netlist)
         add_probe_cell(netlist)
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        folder = prepare(Path(os.environ["SIGNOFF_DIR"]))
         cells = folder / "ca_cells.spice"
         cells.write_text(netlist.text())
 

@@ -4,20 +4,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from measure.spicedata import MeasureError, format_figure  # noqa: E402
-from stability import (  # noqa: E402
+from benches.netlist import (  # noqa: E402
     CORE,
-    SPICEINIT,
-    TOP,
     Netlist,
     check_defined,
     full_netlist,
-    probe_margin,
+    only_instance,
     positional,
+    prepare,
+    probe_margin,
     search,
 )
+from measure.spicedata import MeasureError, format_figure  # noqa: E402
 
 SCHEMATICS = ["complex_biquad", "current_amp", "bias_gen", "midrail_ref", "trim_bank"]
 
@@ -45,10 +44,7 @@ def core_netlist():
 
 
 def core_path(netlist):
-    found = [name for _, name, _, child in netlist.instances(TOP) if child == CORE]
-    if len(found) != 1:
-        raise MeasureError(f"{TOP} holds {len(found)} instances of {CORE}, expected one")
-    return "xdut." + found[0]
+    return "xdut." + only_instance(netlist, CORE)
 
 
 # the class-ab stage is every transistor gated by its gate line with a channel end on x
@@ -100,9 +96,7 @@ def main():
     try:
         netlist = core_netlist()
         path = core_path(netlist)
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        folder = prepare(Path(os.environ["SIGNOFF_DIR"]))
 
         cells = folder / "core_cells.spice"
         cells.write_text(netlist.text())

@@ -20,19 +20,22 @@ from benches.ca import (  # noqa: E402
     harmonic_runs,
     schematic_core,
 )
-from benches.stability import (  # noqa: E402
+from benches.netlist import (  # noqa: E402
+    CODES,
     CORE,
-    SPICEINIT,
     TOP,
-    ac_sources,
     add_ammeter,
     add_probe_cell,
     check_defined,
+    code_lines,
+    control_block,
     core_is_flat,
-    filter_fixture,
+    filter_deck,
     full_netlist,
     instance_line,
+    only_instance,
     positional,
+    prepare,
     simulate,
     vector_node,
 )
@@ -59,10 +62,11 @@ SEARCH = ROOT / "benches" / "trim_search.ctl"
 MODEL_TOP = "complex_biquad_model"
 AMPLIFIERS = ["xin_i", "xin_q", "xca1_i", "xca1_q", "xca2_i", "xca2_q"]
 WIRES = ["n1i", "n1q", "n2i", "n2q", "out_i", "out_q"]
-CODES = range(8)
 SWEEP = "ac lin 601 1meg 7meg"
 TONE_SWEEP = "ac lin 3 2.9meg 3.1meg"
 RANGE = max(AMPLITUDES_UA) * 1e-6
+# both filters from code 0, driven in quadrature with ac 1
+PARAMETERS = "b0=0 b1=0 b2=0 drive=1 tian_v=0 tian_i=0"
 
 # x node and gate lines of each amplifier of the core, by their schematic names; an extracted
 # core names the nets inside an amplifier or its copies after the instance (xca1_i_c5, xca1_i_6_a)
@@ -112,7 +116,7 @@ def wire_loads(netlist):
     subckts = netlist.subckts()
     start, end = subckts[TOP]
     add(netlist.lines[start + 1 : end], {})
-    _, nodes, _ = instance_line(netlist, TOP, core_instance(netlist))
+    _, nodes, _ = instance_line(netlist, TOP, only_instance(netlist, CORE))
     start, end = subckts[CORE]
     add(netlist.lines[start + 1 : end], dict(zip((port.lower() for port in netlist.ports(CORE)), nodes)))
     return loads
@@ -120,13 +124,6 @@ def wire_loads(netlist):
 
 def resistive_model(model):
     return model.startswith("sky130_fd_pr__res_")
-
-
-def core_instance(netlist):
-    cores = [name for _, name, _, child in netlist.instances(TOP) if child == CORE]
-    if len(cores) != 1:
-        raise MeasureError(f"{TOP} holds {len(cores)} instances of {CORE}, expected one")
-    return cores[0]
 
 
 def probe_core(netlist):
@@ -137,7 +134,7 @@ def probe_core(netlist):
     node that they drive, and those drains are moved behind an ammeter.
     """
     probed = netlist.copy()
-    path = ["xdut", core_instance(netlist)]
+    path = ["xdut", only_instance(netlist, CORE)]
     flat = core_is_flat(netlist)
     targets = [node.lower() for node in probed.ports(CORE) if node.lower() in WIRES]
     start, end = probed.subckts()[CORE]
@@ -332,23 +329,6 @@ def fit(folder, name, setup):
     return parameters
 
 
-def filter_deck(title, includes, subckt, control):
-    text = [title]
-    text += [f".include {path}" for path in includes]
-    text += [
-        ".param b0=0 b1=0 b2=0 tian_v=0 tian_i=0",
-        filter_fixture(ac_sources(1), subckt),
-        *control,
-        ".end",
-        "",
-    ]
-    return "\n".join(text)
-
-
-def code_lines(code):
-    return [f"alterparam b{bit} = {(code >> bit) & 1}" for bit in range(3)]
-
-
 def transistor_response(folder, cells, probes):
     vectors = in_place_vectors(probes)
     control = [
@@ -366,7 +346,7 @@ def transistor_response(folder, cells, probes):
         ".endc",
     ]
     outputs = [f"resp_p{code}.txt" for code in CODES] + ["vcm.txt", "code.txt", "in_place.txt"]
-    text = filter_deck("model bench, transistor filter", [os.environ["SIGNOFF_HEADER"], cells], TOP, control)
+    text = filter_deck("model bench, transistor filter", [os.environ["SIGNOFF_HEADER"], cells], PARAMETERS, control)
     simulate(folder, "transistor", text, outputs)
 
     centres = centres_of(folder, "resp_p")
@@ -393,12 +373,12 @@ def write_view(folder, parameters):
 
 
 def model_response(folder, osdi, view):
-    control = [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames", "save out_i out_q"]
+    control = ["save out_i out_q"]
     for code in CODES:
         control += ["destroy all", *code_lines(code), "reset", SWEEP, f"wrdata model_p{code}.txt v(out_i) v(out_q)"]
-    control.append(".endc")
+    body = control_block(control, [f"pre_osdi {osdi}"])
     outputs = [f"model_p{code}.txt" for code in CODES]
-    simulate(folder, "model", filter_deck("model bench, model filter", [view], MODEL_TOP, control), outputs)
+    simulate(folder, "model", filter_deck("model bench, model filter", [view], PARAMETERS, body, MODEL_TOP), outputs)
     return centres_of(folder, "model_p")
 
 
@@ -447,9 +427,7 @@ def main():
             if not os.environ.get(key):
                 raise MeasureError(f"{key} is not set")
         corner_vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        folder = prepare(Path(os.environ["SIGNOFF_DIR"]))
         osdi = compile_model(folder)
 
         netlist = full_netlist()

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.stability import SPICEINIT, filter_fixture, simulate  # noqa: E402
+from benches.netlist import CODES, code_bits, control_block, filter_deck, prepare, simulate  # noqa: E402
 from measure.amplifier import read_figures  # noqa: E402
 from model.bench import MODEL_TOP  # noqa: E402
 from measure.linearity import LIMIT, read_amplitudes, run_distortion  # noqa: E402
@@ -16,17 +16,8 @@ from measure.linearity import measure as linearity  # noqa: E402
 from measure.response import ratio_db  # noqa: E402
 from measure.spicedata import MeasureError, read_ac, value_at  # noqa: E402
 
-CODES = range(8)
 AMPLITUDES_UA = [0.5, 1, 2, 4, 5, 6, 8, 10, 13, 16]
 SPECTRUM_MHZ = [1 + 0.5 * step for step in range(13)]
-
-# quadrature tone, q lags i
-TONE_SOURCES = """iin_i mid in_i dc 0 sin(0 {amp} 3meg 0 0 90)
-iin_q mid in_q dc 0 sin(0 {amp} 3meg 0 0 0)"""
-
-# ac sources of either sense
-AC_SOURCES = """iin_i mid in_i dc 0 ac 1
-iin_q mid in_q dc 0 ac 1 {sense}"""
 
 
 def fitted_run(run):
@@ -44,29 +35,10 @@ def fitted_run(run):
     return run / "model_view.spice", run / "current_amp.osdi", int(code)
 
 
-def deck(title, view, osdi, code, sources, parameters, control):
-    bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(3))
-    return "\n".join(
-        [
-            title,
-            f".include {view}",
-            f".param {bits} {parameters}",
-            filter_fixture(sources, MODEL_TOP),
-            ".control",
-            f"pre_osdi {osdi}",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            *control,
-            ".endc",
-            ".end",
-            "",
-        ]
-    )
-
-
-def prepare(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+def deck(title, view, osdi, code, parameters, control):
+    """The model filter at one trim code in the fixture's quadrature source, its amp, drive or sense given in parameters."""
+    body = control_block(control, [f"pre_osdi {osdi}"])
+    return filter_deck(title, [view], f"{code_bits(code)} {parameters}", body, MODEL_TOP)
 
 
 def trim(records, corners):
@@ -123,7 +95,7 @@ def thd(run, folder):
     (folder / "amplitudes.txt").write_text(
         "n amplitude_ua\n" + "".join(f"{number} {amplitude:g}\n" for number, amplitude in enumerate(AMPLITUDES_UA, start=1))
     )
-    text = deck("model thd sweep", view, osdi, code, TONE_SOURCES.format(amp="{amp}"), "amp=1u", control)
+    text = deck("model thd sweep", view, osdi, code, "amp=1u", control)
     simulate(folder, "thd", text, [f"lin_{number}.txt" for number in range(1, len(AMPLITUDES_UA) + 1)])
 
     amplitudes = read_amplitudes(folder / "amplitudes.txt")
@@ -154,7 +126,7 @@ def spectrum(run, folder):
             "ac lin 601 1meg 7meg",
             f"wrdata {name}.txt v(out_i) v(out_q)",
         ]
-    text = deck("model image spectrum", view, osdi, code, AC_SOURCES.format(sense="{sense}"), "sense=-90", control)
+    text = deck("model image spectrum", view, osdi, code, "sense=-90", control)
     simulate(folder, "spectrum", text, ["positive.txt", "negative.txt"])
 
     frequency, wanted_i, wanted_q = read_ac(folder / "positive.txt")

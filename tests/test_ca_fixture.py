@@ -1,7 +1,7 @@
 import pytest
 
-from benches.ca import fixture
-from benches.stability import Netlist
+from benches.ca import fixture, fixture_deck
+from benches.netlist import Netlist
 from measure.spicedata import MeasureError
 
 CELLS = """
@@ -97,3 +97,13 @@ def test_tapped_resistor_fails():
 def test_unexpected_wiring_fails(core, top, instance, message):
     with pytest.raises(MeasureError, match=message):
         fixture(netlist(core, top), instance)
+
+
+def test_every_source_of_the_deck_has_a_dc_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/kit/header.spice")
+    setup = fixture(netlist(), "xca1")
+    text = fixture_deck("title", "cells.spice", setup, "", setup["lines"], ["op"])
+    found = [line.split() for line in text.split(".control")[0].splitlines() if line[:1] in ("v", "i")]
+    assert {"vdd vdd 0 dc {supply}", "vss vss 0 dc 0", "vmid mid 0 dc {supply/2}"} <= {" ".join(words) for words in found}
+    for words in found:
+        assert words[3] == "dc", " ".join(words)

@@ -5,6 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
+from benches.netlist import FIXTURE
 from measure.model import (
     check_monotonic,
     class_ab_terms,
@@ -18,6 +19,7 @@ from measure.model import (
     spice_number,
 )
 from measure.spicedata import MeasureError
+from model import records
 
 TONE = 3e6
 PERIOD = 1 / TONE
@@ -178,3 +180,13 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_number_fails(text):
     with pytest.raises(MeasureError, match="not a SPICE number"):
         spice_number(text, "case")
+
+
+def test_record_deck_gives_its_values_after_the_fixture():
+    lines = records.deck("title", "/run/model_view.spice", "/run/current_amp.osdi", 5, "amp=1u", ["op"]).splitlines()
+    include = lines.index(f".include {FIXTURE}")
+    assert lines[1] == ".include /run/model_view.spice"
+    assert "xdut vdd vss in_i in_q out_i out_q vcm trim0 trim1 trim2 complex_biquad_model" in lines[:include]
+    assert "vdd vdd 0 dc {vdd}" in lines[:include]
+    assert lines[include + 1] == ".param b0=1 b1=0 b2=1 amp=1u"
+    assert lines[include + 2 : include + 4] == [".control", "pre_osdi /run/current_amp.osdi"]

@@ -1,13 +1,8 @@
-import sys
-
 import pytest
 
-from conftest import ROOT
-
-sys.path.insert(0, str(ROOT / "benches"))
-
-import stability  # noqa: E402
-from measure.spicedata import MeasureError  # noqa: E402
+from benches import stability
+from benches.netlist import Netlist
+from measure.spicedata import MeasureError
 
 FILTER = """.subckt midrail_ref vdd vss ibias vcm
 xa1 m vdiv tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4
@@ -22,7 +17,7 @@ xmid vdd vss ib6 vcm midrail_ref
 
 
 def test_probe_splits_vcm_at_the_sense_gate():
-    netlist = stability.Netlist(FILTER)
+    netlist = Netlist(FILTER)
     probed, sense, probe = stability.with_midrail_probe(netlist)
     lines = probed.lines
     assert "xa2 g vcm_sense tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4" in lines
@@ -39,9 +34,9 @@ def test_probe_splits_vcm_at_the_sense_gate():
 
 def test_sense_gate_off_vcm_fails():
     with pytest.raises(MeasureError, match="no gate on vcm"):
-        stability.with_midrail_probe(stability.Netlist(FILTER.replace("xa2 g vcm tail", "xa2 g vdiv tail")))
+        stability.with_midrail_probe(Netlist(FILTER.replace("xa2 g vcm tail", "xa2 g vdiv tail")))
 
 
 def test_missing_reference_fails():
     with pytest.raises(MeasureError, match="instances of midrail_ref"):
-        stability.with_midrail_probe(stability.Netlist(FILTER.replace("ib6 vcm midrail_ref", "ib6 vcm other_ref")))
+        stability.with_midrail_probe(Netlist(FILTER.replace("ib6 vcm midrail_ref", "ib6 vcm other_ref")))
