@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.results import ResultsError, read_values  # noqa: E402
-from measure.linearity import LIMIT, sweep  # noqa: E402
+from measure.linearity import LIMIT, distortions, gains, read_sweep  # noqa: E402
 from measure.response import CODES, image_rejection, read_code, read_pair  # noqa: E402
 from measure.spicedata import MeasureError  # noqa: E402
 
@@ -82,7 +82,7 @@ def read_run(run):
         "corners": corners,
         "rows": rows,
         "response": {corner: read_corner(spec / "response" / corner) for corner in corners},
-        "linearity": {corner: sweep(spec / "linearity" / f"{corner}{conditions}") for corner in corners},
+        "linearity": {corner: read_sweep(spec / "linearity" / f"{corner}{conditions}") for corner in corners},
         "mismatch": read_mismatch(spec / "values.csv", "image_rejection_mismatch"),
     }
 
@@ -158,20 +158,26 @@ def irr_frequency(run, target):
 
 def thd_input(run, target):
     conditions = ", ".join(f"{name} {value:g} V" for name, value in run["rows"]["linearity"].get("at", {}).items())
-    figure, axes = new_axes(f"output THD of a +3 MHz quadrature tone, {conditions}")
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5.6), dpi=100)
+    upper.set_title(f"output THD and gain of a +3 MHz quadrature tone, {conditions},\n{NETLIST}", fontsize=9)
     for corner in run["corners"]:
-        amplitudes, thd = run["linearity"][corner]
-        axes.plot(amplitudes, 100 * np.array(thd), "o-", markersize=3, label=corner)
-    axes.axhline(100 * LIMIT, color="k", linestyle=":", label=f"{100 * LIMIT:g}%")
-    axes.set_xscale("log")
-    axes.set_yscale("log")
-    for axis in (axes.xaxis, axes.yaxis):
+        amplitudes, runs = run["linearity"][corner]
+        gain = np.array(gains(amplitudes, runs))
+        line, = upper.plot(amplitudes, 100 * np.array(distortions(runs)), "o-", markersize=3, label=corner)
+        lower.plot(amplitudes, decibels(gain, gain[0]), "o-", markersize=3, color=line.get_color(), label=corner)
+    upper.axhline(100 * LIMIT, color="k", linestyle=":", label=f"{100 * LIMIT:g}%")
+    upper.set_yscale("log")
+    lower.set_xscale("log")
+    for axis in (lower.xaxis, upper.yaxis):
         axis.set_major_locator(LogLocator(subs=(1, 2, 5)))
         axis.set_major_formatter(FormatStrFormatter("%g"))
         axis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("input (uA peak)")
-    axes.set_ylabel("THD (%)")
-    axes.legend(fontsize=7)
+    upper.set_ylabel("THD (%)")
+    upper.legend(fontsize=7)
+    lower.set_xlabel("input (uA peak)")
+    lower.set_ylabel("gain to the smallest input (dB)")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
     save(figure, target)
 
 

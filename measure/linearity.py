@@ -16,6 +16,7 @@ HARMONICS = range(2, 10)
 MINIMUM_PERIODS = 4
 LIMIT = 0.01
 MARKED_AMPLITUDE_UA = 5.0
+SMALL_AMPLITUDE_UA = 0.5
 
 
 def read_amplitudes(path):
@@ -44,16 +45,17 @@ def read_amplitudes(path):
     return rows
 
 
-def distortion(signal, periods):
-    spectrum = np.fft.rfft(signal - np.mean(signal))
-    fundamental = abs(spectrum[periods])
+def spectrum(signal, periods):
+    lines = np.abs(np.fft.rfft(signal - np.mean(signal)))
+    fundamental = lines[periods]
     if fundamental == 0:
         raise MeasureError("no 3 MHz component in the output")
-    harmonics = [abs(spectrum[order * periods]) ** 2 for order in HARMONICS]
-    return math.sqrt(sum(harmonics)) / fundamental
+    harmonics = [lines[order * periods] ** 2 for order in HARMONICS]
+    return 2 * fundamental / len(signal), math.sqrt(sum(harmonics)) / fundamental
 
 
-def run_distortion(path):
+def run_outputs(path):
+    """Fundamental amplitude and THD of out_i and of out_q in one run."""
     time, out_i, out_q = read_transient(path)
     periods = periods_in(time, 0.5)
     if periods < MINIMUM_PERIODS:
@@ -61,17 +63,43 @@ def run_distortion(path):
             f"{path}: the last half of the run holds {periods} periods of 3 MHz, expected {MINIMUM_PERIODS}"
         )
     _, (out_i, out_q) = whole_periods(time, [out_i, out_q], periods, str(path), HARMONIC_SAMPLES_PER_PERIOD)
-    return max(distortion(out_i, periods), distortion(out_q, periods))
+    return [spectrum(out_i, periods), spectrum(out_q, periods)]
+
+
+def run_distortion(path):
+    return max(thd for _, thd in run_outputs(path))
+
+
+def read_sweep(directory):
+    amplitudes = read_amplitudes(directory / "amplitudes.txt")
+    runs = [run_outputs(directory / f"lin_{index}.txt") for index in range(1, len(amplitudes) + 1)]
+    return amplitudes, runs
+
+
+def distortions(runs):
+    return [max(thd for _, thd in outputs) for outputs in runs]
 
 
 def sweep(directory):
-    amplitudes = read_amplitudes(directory / "amplitudes.txt")
-    thd = [run_distortion(directory / f"lin_{index}.txt") for index in range(1, len(amplitudes) + 1)]
-    return amplitudes, thd
+    amplitudes, runs = read_sweep(directory)
+    return amplitudes, distortions(runs)
+
+
+# the smaller output at each amplitude, so that both ends of a ratio take the same rule
+def gains(amplitudes, runs):
+    return [min(size for size, _ in outputs) / amplitude for amplitude, outputs in zip(amplitudes, runs)]
+
+
+def position(amplitudes, wanted):
+    for index, amplitude in enumerate(amplitudes):
+        if math.isclose(amplitude, wanted, rel_tol=1e-6):
+            return index
+    raise MeasureError(f"the sweep has no run at {wanted:g} uA")
 
 
 def measure(directory):
-    amplitudes, thd = sweep(directory)
+    amplitudes, runs = read_sweep(directory)
+    thd = distortions(runs)
 
     over = [index for index, value in enumerate(thd) if value >= LIMIT]
     if over and over[0] == 0:
@@ -93,11 +121,14 @@ def measure(directory):
             file=sys.stderr,
         )
 
-    figures = [("in_1pct_ua", point)]
-    for amplitude, value in zip(amplitudes, thd):
-        if math.isclose(amplitude, MARKED_AMPLITUDE_UA, rel_tol=1e-6):
-            figures.append(("thd_pct_at_5ua", 100 * value))
-    return figures
+    small = position(amplitudes, SMALL_AMPLITUDE_UA)
+    marked = position(amplitudes, MARKED_AMPLITUDE_UA)
+    gain = gains(amplitudes, runs)
+    return [
+        ("in_1pct_ua", point),
+        ("thd_pct_at_5ua", 100 * thd[marked]),
+        ("gain_change_db_5ua", 20 * math.log10(gain[marked] / gain[small])),
+    ]
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ PERIOD = 1 / TONE
 LOAD = 2000.0
 
 
-def tone(amplitude_ua, harmonics, periods=10.4, step=PERIOD / 200, quadrature=False):
+def tone(amplitude_ua, harmonics, periods=10.4, step=PERIOD / 200, quadrature=False, gain=1.0):
     time = np.arange(0, periods * PERIOD, step)
     phase = 2 * math.pi * TONE * time + 0.4 - (math.pi / 2 if quadrature else 0)
     signal = np.cos(phase)
@@ -20,24 +20,28 @@ def tone(amplitude_ua, harmonics, periods=10.4, step=PERIOD / 200, quadrature=Fa
 
     # a large start-up transient that must stay out of the measured window
     signal += 0.5 * np.exp(-time / (0.3 * PERIOD)) * np.cos(2 * phase)
-    return time, 0.9 + LOAD * amplitude_ua * 1e-6 * signal
+    return time, 0.9 + gain * LOAD * amplitude_ua * 1e-6 * signal
 
 
 def split(thd):
     return {2: 0.6 * thd, 3: 0.8 * thd}
 
 
-def write_run(spice, directory, index, amplitude, thd_i, thd_q, **options):
-    time, out_i = tone(amplitude, split(thd_i), **options)
-    _, out_q = tone(amplitude, split(thd_q), quadrature=True, **options)
+def write_run(spice, directory, index, amplitude, thd_i, thd_q, gain_i=1.0, gain_q=1.0, **options):
+    time, out_i = tone(amplitude, split(thd_i), gain=gain_i, **options)
+    _, out_q = tone(amplitude, split(thd_q), quadrature=True, gain=gain_q, **options)
     spice.transient(directory / f"lin_{index}.txt", time, out_i, out_q)
 
 
-def write_sweep(spice, directory, amplitudes, law_i, law_q):
+def unity(amplitude):
+    return 1.0
+
+
+def write_sweep(spice, directory, amplitudes, law_i, law_q, gain_i=unity, gain_q=unity):
     lines = [f"{index} {amplitude:g}" for index, amplitude in enumerate(amplitudes, start=1)]
     (directory / "amplitudes.txt").write_text("\n".join(lines) + "\n")
     for index, amplitude in enumerate(amplitudes, start=1):
-        write_run(spice, directory, index, amplitude, law_i(amplitude), law_q(amplitude))
+        write_run(spice, directory, index, amplitude, law_i(amplitude), law_q(amplitude), gain_i(amplitude), gain_q(amplitude))
 
 
 def square_law(amplitude):
@@ -48,13 +52,59 @@ def half_square_law(amplitude):
     return 0.5e-3 * amplitude**2
 
 
+def small_square_law(amplitude):
+    return 1e-4 * amplitude**2
+
+
+def compressing(amplitude):
+    return 1 - 0.04 * amplitude
+
+
+def expanding(amplitude):
+    return 1 + 0.04 * amplitude
+
+
+def larger(amplitude):
+    return 1.5
+
+
 @pytest.mark.parametrize("law_i, law_q", [(square_law, half_square_law), (half_square_law, square_law)])
 def test_one_percent_point_takes_the_worse_output(spice, tmp_path, law_i, law_q):
-    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0, 10.0], law_i, law_q)
+    write_sweep(spice, tmp_path, [0.5, 1.0, 2.0, 5.0, 10.0], law_i, law_q)
     result = dict(measure(tmp_path))
-    assert list(result) == ["in_1pct_ua", "thd_pct_at_5ua"]
+    assert list(result) == ["in_1pct_ua", "thd_pct_at_5ua", "gain_change_db_5ua"]
     assert result["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
     assert result["thd_pct_at_5ua"] == pytest.approx(2.5, rel=1e-3)
+    assert result["gain_change_db_5ua"] == pytest.approx(0, abs=1e-3)
+
+
+# gain 0.98 at 0.5 uA and 0.8 at 5 uA, or 1.02 and 1.2
+@pytest.mark.parametrize("law, change", [(compressing, 20 * math.log10(0.8 / 0.98)), (expanding, 20 * math.log10(1.2 / 1.02))])
+@pytest.mark.parametrize("smaller", ["out_i", "out_q"])
+def test_gain_change_takes_the_smaller_output(spice, tmp_path, law, change, smaller):
+    gains = {"gain_i": law, "gain_q": larger} if smaller == "out_i" else {"gain_i": larger, "gain_q": law}
+    write_sweep(spice, tmp_path, [0.5, 1.0, 2.0, 5.0], small_square_law, small_square_law, **gains)
+    result = dict(measure(tmp_path))
+    assert result["gain_change_db_5ua"] == pytest.approx(change, abs=0.01)
+    assert result["thd_pct_at_5ua"] == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitudes, message", [
+    ([0.2, 1.0, 2.0, 5.0], "no run at 0.5 uA"),
+    ([0.5, 1.0, 2.0, 10.0], "no run at 5 uA"),
+])
+def test_sweep_without_a_gain_point_fails(spice, tmp_path, amplitudes, message):
+    write_sweep(spice, tmp_path, amplitudes, small_square_law, small_square_law)
+    with pytest.raises(MeasureError, match=message):
+        measure(tmp_path)
+
+
+def test_flat_output_fails(spice, tmp_path):
+    write_sweep(spice, tmp_path, [0.5, 1.0, 2.0, 5.0], small_square_law, small_square_law)
+    time = np.arange(0, 10.4 * PERIOD, PERIOD / 200)
+    spice.transient(tmp_path / "lin_1.txt", time, np.full(len(time), 0.9), np.full(len(time), 0.9))
+    with pytest.raises(MeasureError, match="no 3 MHz component"):
+        measure(tmp_path)
 
 
 
@@ -98,9 +148,9 @@ def test_uneven_time_step(spice, tmp_path):
 
 
 def test_stays_below_one_percent(spice, tmp_path, capsys):
-    write_sweep(spice, tmp_path, [1.0, 2.0, 3.0], square_law, half_square_law)
+    write_sweep(spice, tmp_path, [0.5, 1.0, 2.0, 5.0], small_square_law, small_square_law)
     result = dict(measure(tmp_path))
-    assert result == {"in_1pct_ua": pytest.approx(3.0)}
+    assert result["in_1pct_ua"] == pytest.approx(5.0)
     assert "lower bound" in capsys.readouterr().err
 
 
@@ -126,7 +176,7 @@ def test_garbled_amplitudes_fail(tmp_path, text, message):
 
 
 def test_header_line_is_accepted(spice, tmp_path):
-    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0], square_law, square_law)
+    write_sweep(spice, tmp_path, [0.5, 1.0, 2.0, 5.0], square_law, square_law)
     text = (tmp_path / "amplitudes.txt").read_text()
     (tmp_path / "amplitudes.txt").write_text("n amplitude_ua\n" + text)
     assert dict(measure(tmp_path))["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
@@ -176,10 +226,11 @@ def test_damaged_run_fails(spice, tmp_path, damage, message):
 
 
 def test_command_line(spice, tmp_path, module, parse):
-    write_sweep(spice, tmp_path, [1.0, 2.0, 5.0, 10.0], square_law, square_law)
+    write_sweep(spice, tmp_path, [0.5, 1.0, 2.0, 5.0, 10.0], square_law, square_law, gain_i=compressing)
     result = module("linearity", directory=tmp_path)
     assert result.returncode == 0, result.stderr
     assert parse(result.stdout)["in_1pct_ua"] == pytest.approx(math.sqrt(10), rel=1e-3)
+    assert parse(result.stdout)["gain_change_db_5ua"] == pytest.approx(20 * math.log10(0.8 / 0.98), abs=0.01)
 
     (tmp_path / "lin_4.txt").write_text("")
     result = module("linearity", tmp_path)
