@@ -17,9 +17,10 @@ xrs sn2 vss vss sky130_fd_pr__res_high_po w=2.85 l=362
 
 * start-up
 * at zero current vp sits one pfet threshold below vdd and this diode lifts vn.
-* running, vp is below vn at every corner and the diode is off. an lvt device
-* is needed because a standard one does not conduct at 1.7 v and -40 c
-xs1 vp vp vn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* running, vp sits 100 to 297 mv below vn, but 39 mv above it at ff_hot, where the
+* diode carries 0.42 pa against 1.43 ua in each mirror finger and so stays off.
+* an lvt device is needed because a standard one does not conduct at 1.7 v and -40 c
+xs1 vp vp vn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * outputs
 xo0 ib0 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

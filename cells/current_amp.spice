@@ -5,29 +5,31 @@
 .subckt current_amp in ref ibias vdd vss gp gn
 
 * bias mirrors, 2 ua units
-* wide units keep vdsat near 0.1 v, and the pfet units drop only 0.14 v on their resistors,
-* so the gp line load stays saturated where the x stage leaves gp 0.33 v from vdd (ff_hot)
+* wide units keep vdsat near 0.1 v, and the pfet units drop only 0.15 v on their resistors
+* at tt. at ff_hot the x stage leaves gp 0.33 v from vdd, and the gp line load is 11 to
+* 19 mv short of its vdsat there
 xpb ibias ibias spb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpb_2 ibias ibias spb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpb spb vdd vss sky130_fd_pr__res_high_po w=0.35 l=75.32
 xpn nbiasd pbias spn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpn_2 nbiasd pbias spn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpn spn vdd vss sky130_fd_pr__res_high_po w=0.35 l=75.32
-xnb nbiasd nbiasd snb vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xnb nbiasd nbiasd snb vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnb snb vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
 
-* the mirrors into x copy their diode up to 11 times, so both gate lines are
-* low-passed near 150 khz to keep the diode and bias noise out of the band
+* each bias diode is copied seven times (14 pfet fingers mirror the two of xpb, seven nfet
+* fingers the one of xnb), so both bias lines are low-passed, near 150 and 170 khz at tt,
+* to keep the diode and bias noise out of the band
 xrp ibias pbias vss sky130_fd_pr__res_high_po w=0.35 l=215
-xcfp vss pbias vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xcfp vss pbias vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xrn nbiasd nbias vss sky130_fd_pr__res_high_po w=0.35 l=215
-xcfn vdd nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xcfn vdd nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * common-gate input and its replica
-* one replica finger at 2 ua sets the density of the common-gate fingers at 6 ua
+* two replica fingers at 2 ua set the density of the six common-gate fingers at 6 ua
 xp5 c5d c5d ref ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp5_2 c5d c5d ref ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn5 c5d nbias sn5 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xn5 c5d nbias sn5 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrn5 sn5 vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
 xrc5 c5d c5 vss sky130_fd_pr__res_high_po w=0.35 l=215
 xcc5 c5 ref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -66,12 +68,12 @@ xcp_4 gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.6
 xcn gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn_2 gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* translinear references, half the x-stage width
+* translinear references at 2 ua, twice the x-stage width
 xd1 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xd1_2 vbpm vbpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xd2 vbp vbp vbpm vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xd2_2 vbp vbp vbpm vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xnvp vbp nbias snvp vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xnvp vbp nbias snvp vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnvp snvp vss vss sky130_fd_pr__res_high_po w=0.35 l=107.6
 xdn1 vbnm vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn2 vbn vbn vbnm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,7 +81,7 @@ xpvn vbn pbias spvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32
 xpvn_2 vbn pbias spvn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpvn spvn vdd vss sky130_fd_pr__res_high_po w=0.35 l=75.32
 
-* x stage, one output unit
+* x stage, two output units
 xp0 in gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp0_2 in gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn0 in gn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -22,7 +22,8 @@ def finger(name, drain, gate, source, model, width, length):
     return f"{name} {drain} {gate} {source} {source} {model} w={{{width}}} l={{{length}}} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-# one unit copies the x stage: a pfet finger of 1.2 um and an nfet finger of 0.5 um, both 0.5 um long.
+# one unit is half the x stage, one of its two pfet fingers of 1.2 um and one of its two nfet
+# fingers of 0.5 um, both 0.5 um long, so n units copy the x stage n/2 times.
 # below 0.42 um the nfet keeps its w/l with a longer channel
 P_WIDTH, N_WIDTH = "1.2*wf", "max(0.42,0.5*wf)"
 N_LENGTH = "0.5*max(0.42,0.5*wf)/(0.5*wf)"

@@ -24,7 +24,7 @@ Findings on the plan
      - A class-AB input with a mirror diode in the follower's drain does not fit in 1.7 V at -40 C.
      - blocks every row at ss_cold
      - Common-gate pfet_01v8_lvt input folded against a bias source, lvt class-AB control, no diode in a follower's drain.
-     - doc/headroom.rst (headroom bench). Every CA signal branch keeps at least 0.17 V of margin at ss_cold. The replica sink is 34 mV short at ss_cold and the gp line load 0.28 V short at ff_hot, which are listed there.
+     - doc/headroom.rst (headroom bench). Every CA signal branch keeps at least 0.17 V of margin at ss_cold. The replica sink keeps 24 mV at ss_cold, and the gp line load is 11 to 19 mV short at ff_hot, which is listed there.
    * - 3
      - CA lag times the cross-coupling gain of 6 is a negative damping that narrows the band and raises the swing.
      - blocks linearity and the shape of the response

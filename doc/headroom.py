@@ -1,7 +1,11 @@
 """Writes doc/headroom_table.rst from the headroom bench's logs at ss_cold and ff_hot.
 
-    signoff sim signoff/cadbiquad.toml headroom --corner ss_cold,ff_hot --samples 0
-    python3 doc/headroom.py build/signoff/cadbiquad.sim.headroom/spec/headroom
+    signoff sim -j 1 signoff/cadbiquad.toml headroom --corner ss_cold --samples 0 --out RUNS/ss_cold
+    signoff sim -j 1 signoff/cadbiquad.toml headroom --corner ff_hot --samples 0 --out RUNS/ff_hot
+    python3 doc/headroom.py RUNS
+
+Each corner's log is looked for as headroom/CORNER/run.log anywhere under the folder given, so
+one run of both corners serves as well, build/signoff/cadbiquad.sim.headroom by default.
 """
 
 import re
@@ -23,6 +27,20 @@ OTHERS = {
     "mid_xps": ("xmid xps", "level-shift source"), "mid_xns": ("xmid xns", "level-shift sink"),
     "mid_xno": ("xmid xno", "follower, n"), "mid_xpo": ("xmid xpo", "follower, p"),
 }
+NODES = [
+    ("vcm_offset_mv", "vcm against the bench's mid-rail", "mV", "+.1f"),
+    ("xin_offset_mv", "X of in_i against vcm", "mV", "+.1f"),
+    ("xin_q_offset_mv", "X of in_q against vcm", "mV", "+.1f"),
+    ("x1i_offset_mv", "X of ca1_i against vcm", "mV", "+.1f"),
+    ("x1q_offset_mv", "X of ca1_q against vcm", "mV", "+.1f"),
+    ("x2i_offset_mv", "X of ca2_i against vcm", "mV", "+.1f"),
+    ("x2q_offset_mv", "X of ca2_q against vcm", "mV", "+.1f"),
+    ("mid_follower_n_ua", "midrail_ref follower, n side, all fingers", "uA", ".2f"),
+    ("mid_follower_p_ua", "midrail_ref follower, p side, all fingers", "uA", ".2f"),
+    ("mid_vcm_load_ua", "current that vcm delivers", "uA", ".2f"),
+    ("bias_vp_vn_mv", "bias_gen vp less vn", "mV", "+.1f"),
+    ("bias_startup_pa", "bias_gen start-up diode xs1", "pA", ".2g"),
+]
 
 
 def figures(path):
@@ -33,6 +51,13 @@ def figures(path):
     return found
 
 
+def log(folder, corner):
+    found = sorted(Path(folder).glob(f"**/headroom/{corner}/run.log"))
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: {len(found)} logs of the headroom bench at {corner}, not one")
+    return found[0]
+
+
 def rows():
     for amplifier in ("in_i", "ca2_i"):
         for device, role in ROLES.items():
@@ -41,27 +66,47 @@ def rows():
         yield label, device, role
 
 
-def main(folder):
-    runs = {corner: figures(Path(folder) / corner / "run.log") for corner in CORNERS}
+def figure(runs, corner, name):
+    try:
+        return runs[corner][name]
+    except KeyError:
+        raise SystemExit(f"{corner}: no figure {name}")
+
+
+def table(header, body):
+    widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    return "\n".join(lines + [rule])
+
+
+def branches(runs):
     header = ["device", "role"] + [f"{corner} {name}" for corner in CORNERS for name in ("Id (uA)", "Vgs (V)", "margin (V)")]
     body = []
     for label, device, role in rows():
         cells = [device, role]
         for corner in CORNERS:
-            try:
-                cells += [f"{runs[corner][label + '_id']:.2f}", f"{runs[corner][label + '_vgs']:.3f}", f"{runs[corner][label + '_margin']:+.3f}"]
-            except KeyError as missing:
-                raise SystemExit(f"{corner}: no figure {missing}")
+            cells += [
+                f"{figure(runs, corner, label + '_id'):.2f}",
+                f"{figure(runs, corner, label + '_vgs'):.3f}",
+                f"{figure(runs, corner, label + '_margin'):+.3f}",
+            ]
         body.append(cells)
-    widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    lines.append(rule)
-    offsets = [f"{name} {runs[corner][name]:+.1f} mV at {corner}" for name in ("x2i_offset_mv", "xin_offset_mv", "vcm_offset_mv") for corner in CORNERS]
-    text = ".. written by doc/headroom.py from the headroom bench's logs\n\n" + "\n".join(lines) + "\n\nOffsets: " + ", ".join(offsets) + ".\n"
+    return table(header, body)
+
+
+def nodes(runs):
+    header = ["figure", "unit"] + CORNERS
+    body = [[text, unit] + [format(figure(runs, corner, name), style) for corner in CORNERS] for name, text, unit, style in NODES]
+    return table(header, body)
+
+
+def main(folder):
+    runs = {corner: figures(log(folder, corner)) for corner in CORNERS}
+    text = ".. written by doc/headroom.py from the headroom bench's logs\n\n" + branches(runs) + "\n\n" + nodes(runs) + "\n"
     Path(__file__).with_name("headroom_table.rst").write_text(text)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/cadbiquad.sim.headroom/spec/headroom")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/cadbiquad.sim.headroom")

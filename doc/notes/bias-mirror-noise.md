@@ -1,6 +1,6 @@
 # Input noise of the current amplifiers
 
-The first whole filter gave 23 nA rms of input-referred noise at tt, against a limit of 5 nA. Each CA copies its bias diode up to 11 times into X (the common-gate source, the gate-line loads and the translinear references), so the noise of one 2 uA diode reaches X multiplied, and the cross-coupling of 6 repeats the error of every CA into the other path.
+The first whole filter gave 23 nA rms of input-referred noise at tt, against a limit of 5 nA. Each CA copied its bias diodes many times into X and into the nodes that drive the gate lines (the common-gate source, the gate-line loads and the translinear references; seven copies of each diode today), so the noise of one 2 uA diode reaches X multiplied, and the cross-coupling of 6 repeats the error of every CA into the other path.
 
 The first three attempts were run on the whole filter with ideal 2 uA sinks and an ideal vcm in place of bias_gen and midrail_ref, in working decks that were not kept.
 

@@ -2,13 +2,13 @@
 
 The headroom bench (`signoff sim signoff/cadbiquad.toml headroom --corner ss_cold`, and the same at ff_hot) shows three groups of devices whose drain voltage is below the kit's Vdsat. doc/headroom.rst gives the table.
 
-The replica sink xn5 of every CA is 34 mV short at ss_cold. Its source degeneration takes about 0.15 V, and the replica diode leaves only vcm less one pfet_01v8_lvt Vsg for the drain. X then sits 23 mV above vcm, and about 1 uA of DC flows into each input through the source resistor.
+The replica sink xn5 of every CA was 34 mV short at ss_cold. Its source degeneration takes about 0.15 V, and the replica diode leaves only vcm less one pfet_01v8_lvt Vsg for the drain. X then sat 23 mV above vcm, and about 1 uA of DC flowed into each input through the source resistor. The replica sink is now four times wider and keeps 24 mV at ss_cold, and X still sits 18 to 20 mV above vcm there and 10 to 11 mV below it at ff_hot.
 
-The gp line load xpl is 0.28 V short at ff_hot. There the X-stage pfet needs only 0.34 V of Vgs, so gp sits close to vdd, and the 0.2 V of degeneration leaves the load no room.
+The gp line load xpl was 0.28 V short at ff_hot. There the X-stage pfet needs only 0.34 V of Vgs, so gp sits close to vdd, and the 0.2 V of degeneration left the load no room. With the wider bias mirrors, which drop about 0.15 V on their resistors, it is 11 to 19 mV short (doc/headroom.rst).
 
-In midrail_ref the amplifier tail and the level-shift source run in the linear region at both corners, because the follower's gate must sit a full nfet Vgs above vcm plus the drop of the output filter. The loop still holds vcm within 1.1 mV.
+In midrail_ref the amplifier tail and the level-shift source ran in the linear region at both corners, because the follower's gate must sit a full nfet Vgs above vcm plus the drop of the output filter. The tail is mended and keeps 78 mV at ss_cold and 48 mV at ff_hot. The level-shift source xps is still 0.072 V short at ss_cold and 0.144 V at ff_hot, with the follower four times wider. The loop holds vcm within 1.4 mV of the bench's mid-rail.
 
-None of these is fixed yet. Every row still passes at those corners except the ones listed in signoff/pending, and the fixes (less degeneration on these devices only, or a wider replica at the same density as the common-gate input) move the noise and the input impedance, so they wait for the next change to the CA.
+The gp line load, xps and the offset of X are not fixed yet. Every row still passes at those corners except the ones listed in signoff/pending, and the fixes (less degeneration on these devices only, or a wider replica at the same density as the common-gate input) move the noise and the input impedance, so they wait for the next change to the CA.
 
 ## Level-shift source of midrail_ref
 
