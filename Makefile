@@ -11,18 +11,19 @@ crossings: CONFIG := benches/crossings.toml
 crossings: CORNERS = $(shell python3 benches/results.py corners benches/crossings.toml)
 crossings: RUNS := build/crossings
 
-# one signoff sim at a time; a missed row is only printed, and a bench that did not run fails the target
+# the benches side by side, one signoff sim of one ngspice thread for each core;
+# a missed row is only printed, and a bench that did not run fails the target
 typical crossings: layout
 	@rm -rf $(RUNS) && mkdir -p $(RUNS)
 	@benches=$$(python3 benches/results.py benches $(CONFIG)) || exit 2; \
+	cores=$$(nproc 2>/dev/null || getconf _NPROCESSORS_ONLN 2>/dev/null || echo 1); \
 	for corner in $(CORNERS); do \
-		for bench in $$benches; do \
-			echo "$$bench at $$corner"; \
-			signoff sim -j 1 $(CONFIG) $$bench --corner $$corner --samples 0 --out $(RUNS)/$$bench.$$corner \
-				> $(RUNS)/$$bench.$$corner.log 2>&1; \
-			echo $$? > $(RUNS)/$$bench.$$corner.status; \
-		done; \
-	done
+		for bench in $$benches; do echo "$$bench $$corner"; done; \
+	done | xargs -n 2 -P "$$cores" sh -c '\
+		echo "$$0 at $$1"; \
+		signoff sim -j 1 $(CONFIG) "$$0" --corner "$$1" --samples 0 --out "$(RUNS)/$$0.$$1" \
+			> "$(RUNS)/$$0.$$1.log" 2>&1; \
+		echo $$? > "$(RUNS)/$$0.$$1.status"'
 	@python3 benches/results.py table $(CONFIG) $(RUNS) $(CORNERS)
 
 test: pytest signoff
@@ -30,9 +31,11 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# every bench at a corner must have applied the code of the response bench there
 signoff: layout model
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	python3 benches/results.py codes signoff/cadbiquad.toml build/signoff/cadbiquad || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -134,16 +134,69 @@ def read_values(path):
 # one run folder for each point, the corner with the conditions of a row's at = {...}
 def read_figures(folder):
     points = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    figures = point_figures(points, folder)
+    return {name: (min(values), max(values)) for name, values in figures.items()}
+
+
+def point_figures(points, description):
     logs = [point / name for point in points for name in FIGURE_LOGS if (point / name).is_file()]
     if not logs:
-        raise ResultsError(f"{folder}: no run folder with {', '.join(FIGURE_LOGS)}")
+        raise ResultsError(f"{description}: no run folder with {', '.join(FIGURE_LOGS)}")
     figures = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line)
             if match:
                 figures.setdefault(match["name"].lower(), []).append(float(match["value"]))
-    return {name: (min(values), max(values)) for name, values in figures.items()}
+    return figures
+
+
+# the run folders of one corner, its conditions too, without mismatch samples
+def corner_points(folder, corner):
+    points = [path for path in folder.glob(f"{corner}*") if path.is_dir()] if folder.is_dir() else []
+    return sorted(path for path in points if (path.name == corner or path.name.startswith(corner + "_")) and "sample" not in path.name)
+
+
+def applied_codes(run, benches, corners):
+    """The trim code that each bench applied at each corner where it ran, None for a bench with no trim search."""
+    codes = {}
+    for bench in benches:
+        folder = run / "spec" / bench
+        found = {}
+        for corner in corners:
+            points = corner_points(folder, corner)
+            if not points:
+                continue
+            values = point_figures(points, f"{folder} at {corner}").get("code", [])
+            if any(value not in range(8) for value in values):
+                raise ResultsError(f"{bench} at {corner}: code {values} is not a trim code 0 to 7")
+            found[corner] = sorted(set(int(value) for value in values))
+        if not found:
+            continue
+        if not any(found.values()):
+            codes[bench] = None
+            continue
+        for corner, values in found.items():
+            if len(values) != 1:
+                raise ResultsError(f"{bench} at {corner}: {'no code' if not values else f'codes {values}'} printed")
+        codes[bench] = {corner: values[0] for corner, values in found.items()}
+    missing = [corner for corner in corners if corner not in (codes.get("response") or {})]
+    if missing:
+        raise ResultsError(f"{run}: no code of the response bench at {', '.join(missing)}")
+    return codes
+
+
+def code_table(codes, corners):
+    """The table of codes, blank where a bench did not run, and the benches whose code differs from the response bench's."""
+    lines, differ = [], []
+    for bench, found in codes.items():
+        if found is None:
+            lines.append([bench, *["no search"] * len(corners)])
+            continue
+        lines.append([bench, *(str(found[corner]) if corner in found else "" for corner in corners)])
+        differ += [f"{bench} at {corner}: code {found[corner]}, response {codes['response'][corner]}"
+                   for corner in corners if corner in found and found[corner] != codes["response"][corner]]
+    return markdown(["bench", *corners], lines), differ
 
 
 def read_outcome(folder, bench, corner, rows):
@@ -276,6 +329,9 @@ def main(argv=None):
     table.add_argument("config")
     table.add_argument("folder", type=Path)
     table.add_argument("corners", nargs="+")
+    applied = commands.add_parser("codes")
+    applied.add_argument("config")
+    applied.add_argument("run", type=Path)
     arguments = parser.parse_args(argv)
 
     try:
@@ -283,6 +339,13 @@ def main(argv=None):
         if arguments.command == "benches":
             print("\n".join(config.benches))
             return 0
+        if arguments.command == "codes":
+            codes = applied_codes(arguments.run, config.benches, config.corners)
+            text, differ = code_table(codes, config.corners)
+            print(f"trim code applied by each bench of {config.name}, from {arguments.run}\n\n{text}")
+            for line in differ:
+                print(f"differs: {line}")
+            return 1 if differ else 0
         if arguments.command == "corners":
             if not config.own_corners:
                 raise ResultsError(f"{arguments.config}: no [[corner]] of its own")

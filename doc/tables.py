@@ -11,9 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.results import ResultsError, read_points  # noqa: E402
+from benches.results import ResultsError, applied_codes, corner_points, load_config, point_figures, read_points  # noqa: E402
 
 SPECIFICATION = ROOT / "signoff" / "cadbiquad.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "cadbiquad.toml"
 CODES = range(8)
 SEARCH = re.compile(r"^search code (\d) centre (\S+)$", re.M)
 MODEL = re.compile(r"^\s*fc_model_code(\d)_mhz\s*=\s*(\S+)", re.M)
@@ -23,10 +24,13 @@ def fail(message):
     raise SystemExit(f"tables: error: {message}")
 
 
+# the specification's rows, then the project's own
 def specification():
     with open(SPECIFICATION, "rb") as stream:
         table = tomllib.load(stream)
-    return [corner["name"] for corner in table["corner"]], table["spec"]
+    with open(CONFIGURATION, "rb") as stream:
+        own = tomllib.load(stream)
+    return [corner["name"] for corner in table["corner"]], table["spec"] + own.get("spec", [])
 
 
 def read_values(path):
@@ -126,6 +130,39 @@ def trim(corners, run):
     return grid(header, body)
 
 
+# figures that no row judges, each with its bench, at every corner
+FIGURES = [
+    ("startup", "startup_offset_mv", "largest departure from the operating point 20 us after the supply ramp (mV)", 2),
+    ("linearity", "gain_change_db_5ua", "change of the output per uA of input from 0.5 to 5 uA at 1.7 V (dB)", 2),
+]
+
+
+def figures(corners, run):
+    body = []
+    for bench, name, description, digits in FIGURES:
+        cells = [description]
+        for corner in corners:
+            try:
+                found = point_figures(corner_points(run / "spec" / bench, corner), f"{bench} at {corner}").get(name)
+            except ResultsError as error:
+                fail(str(error))
+            if not found or len(found) != 1:
+                fail(f"{bench} at {corner}: {name} printed {len(found or [])} times, expected once")
+            cells.append(f"{found[0]:.{digits}f}")
+        body.append(cells)
+    return grid(["figure"] + corners, body)
+
+
+def codes(corners, run):
+    try:
+        benches = load_config(CONFIGURATION, ROOT).benches
+        applied = applied_codes(run, benches, corners)
+    except ResultsError as error:
+        fail(str(error))
+    body = [[bench] + [str(found.get(corner, "")) for corner in corners] for bench, found in applied.items() if found]
+    return grid(["bench"] + corners, body)
+
+
 def model(run):
     log = run / "spec" / "model" / "tt" / "command.log"
     if not log.is_file():
@@ -149,6 +186,10 @@ def main(arguments):
     text += ["Trim codes", "~~~~~~~~~~", ""]
     text += ["Centre frequency of each code (midpoint of the outer -3 dB edges of out_i); * marks the code that the search applies.", ""]
     text += trim(corners, run)
+    text += ["The code that each bench applied after its own search.", ""]
+    text += codes(corners, run)
+    text += ["Figures with no row", "~~~~~~~~~~~~~~~~~~~", ""]
+    text += figures(corners, run)
     extra = model(run)
     if extra:
         text += ["Model centres", "~~~~~~~~~~~~~", ""] + extra

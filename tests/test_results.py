@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 
@@ -7,7 +8,7 @@ from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 
-from results import ResultsError, load_config, main, read_outcome, tables  # noqa: E402
+from results import ResultsError, applied_codes, code_table, load_config, main, read_outcome, tables  # noqa: E402
 
 RESULTS = CASES / "results"
 
@@ -211,3 +212,94 @@ def test_unreadable_config(tmp_path):
     with pytest.raises(ResultsError):
         load_config(tmp_path / "absent.toml", tmp_path)
     assert main(["benches", str(broken)]) == 2
+
+
+def write_codes(run, codes):
+    for (bench, point), text in codes.items():
+        folder = run / "spec" / bench / point
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ("command.log" if bench == "stability" else "run.log")).write_text(text)
+
+
+CODES = {
+    ("response", "tt"): "peak = 1\ncode = 3\n",
+    ("response", "ss_cold"): "code = 1\n",
+    ("linearity", "tt_vdd_1.7"): "code = 3\n",
+    ("linearity", "ss_cold_vdd_1.7"): "code = 1\n",
+    ("linearity", "tt_vdd_1.7_sample_4"): "code = 5\n",
+    ("stability", "tt"): "code = 3\n",
+    ("stability", "ss_cold"): "code = 1\n",
+    ("ca", "tt"): "ca1_i_zx_ohm = 1100\n",
+    ("ca", "ss_cold"): "ca1_i_zx_ohm = 1400\n",
+}
+BENCHES = ["response", "linearity", "stability", "ca"]
+CORNERS = ["tt", "ss_cold"]
+
+
+def test_codes_agree(tmp_path):
+    write_codes(tmp_path, CODES)
+    codes = applied_codes(tmp_path, BENCHES, CORNERS)
+    assert codes == {
+        "response": {"tt": 3, "ss_cold": 1},
+        "linearity": {"tt": 3, "ss_cold": 1},
+        "stability": {"tt": 3, "ss_cold": 1},
+        "ca": None,
+    }
+    text, differ = code_table(codes, CORNERS)
+    assert differ == []
+    assert "| ca        | no search | no search |" in text
+
+
+def test_codes_differ_in_both_orders(tmp_path):
+    for changed, other in ((("stability", "ss_cold"), "code = 0\n"), (("response", "ss_cold"), "code = 0\n")):
+        run = tmp_path / changed[0]
+        write_codes(run, CODES | {changed: other})
+        _, differ = code_table(applied_codes(run, BENCHES, CORNERS), CORNERS)
+        if changed[0] == "stability":
+            assert differ == ["stability at ss_cold: code 0, response 1"]
+        else:
+            assert differ == ["linearity at ss_cold: code 1, response 0", "stability at ss_cold: code 1, response 0"]
+
+
+def test_codes_command(tmp_path, capsys):
+    write_codes(tmp_path, CODES | {("stability", "tt"): "code = 2\n"})
+    config = tmp_path / "config.toml"
+    config.write_text("".join(f'[[bench]]\nname = "{bench}"\n' for bench in BENCHES)
+                      + "".join(f'[[corner]]\nname = "{corner}"\n' for corner in CORNERS))
+    assert main(["codes", str(config), str(tmp_path)]) == 1
+    assert "differs: stability at tt: code 2, response 3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("changed, text, message", [
+    (("stability", "ss_cold"), "pm_deg = 70\n", "stability at ss_cold: no code printed"),
+    (("linearity", "tt_vdd_1.7"), "code = 3\ncode = 4\n", "linearity at tt: codes [3, 4] printed"),
+    (("response", "tt"), "code = 9\n", "response at tt: code [9.0] is not a trim code"),
+    (("response", "tt"), "code = 2.5\n", "response at tt: code [2.5] is not a trim code"),
+])
+def test_codes_garbled(tmp_path, changed, text, message):
+    write_codes(tmp_path, CODES | {changed: text})
+    with pytest.raises(ResultsError, match=re.escape(message)):
+        applied_codes(tmp_path, BENCHES, CORNERS)
+
+
+def test_codes_where_a_bench_did_not_run(tmp_path):
+    write_codes(tmp_path, {key: text for key, text in CODES.items() if key != ("stability", "ss_cold")})
+    codes = applied_codes(tmp_path, BENCHES + ["model"], CORNERS)
+    assert codes["stability"] == {"tt": 3}
+    assert "model" not in codes
+    text, differ = code_table(codes, CORNERS)
+    assert differ == []
+    assert "| stability | 3         |           |" in text
+
+
+def test_codes_missing_response(tmp_path):
+    write_codes(tmp_path, {key: text for key, text in CODES.items() if key != ("response", "ss_cold")})
+    with pytest.raises(ResultsError, match="no code of the response bench at ss_cold"):
+        applied_codes(tmp_path, BENCHES, CORNERS)
+
+
+def test_codes_run_folder_without_log(tmp_path):
+    write_codes(tmp_path, CODES)
+    (tmp_path / "spec" / "linearity" / "ss_cold_vdd_1.7" / "run.log").unlink()
+    with pytest.raises(ResultsError, match="no run folder with"):
+        applied_codes(tmp_path, BENCHES, CORNERS)

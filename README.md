@@ -83,8 +83,16 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 
 ## Commands
 
-    make            # every bench of signoff/cadbiquad.toml at tt, no mismatch samples: each row's figure,
-                    # limit and status, then the figures no row judges; fails only when a bench did not run
+On a fresh machine, two commands set up and test the project and then run the typical corner.
+
+    bash .ci/run    # installs the tools and Python packages that are missing, then runs make test
+    make            # every bench at tt
+
+They assume that PDK_ROOT names the folder that holds the sky130A kit, and that the `signoff` command and OpenVAF's `openvaf` are on PATH. `.ci/run` installs the rest: make, ngspice, Magic, Netgen and KLayout from the distribution's packages, and numpy, pytest and matplotlib.
+
+    make            # every bench of signoff/cadbiquad.toml at tt, no mismatch samples, side by side up to one
+                    # bench for each core: each row's figure, limit and status, then the figures no row
+                    # judges; fails only when a bench did not run
     make crossings  # the shortest bench of each block at the four crossings of benches/crossings.toml
     make layout     # the drawn core, build/layout/integrator_core.gds, from layout/integrator_core.tcl in Magic
     make model      # the Verilog-A current amplifier, build/model/current_amp.osdi, compiled by OpenVAF
