@@ -173,3 +173,63 @@ The first transistor version was reviewed again by working its netlist, its clea
      - passes a design that its layout would miss
      - Every transistor is written one line a finger, and the output copies by cells/output_copies.py. The trim range is not yet re-centred.
      - trim_cover -6.18% at ff_cold and image_rejection 33.34 dB at ss_cold, open. doc/notes/finger-models.md.
+
+Findings on the finished first design
+-------------------------------------
+
+The finished first design was reviewed again from its clean-clone run, with IRR and the band recomputed from the raw AC vectors, the linearity bench rerun with a tighter tolerance, the CA bench at three corners, and the kit's devices characterised alone. The rows below give what the benches and records do about each finding. The circuit fixes belong to the second design of the CA, which is not built yet. Unless a row names another run, figures come from ``signoff run signoff/cadbiquad.toml`` as ``.ci/run`` ran it on a clean clone of commit 0d07f1e, with integrator_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 28 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - The band is half of H(s)'s at tt and a fifth of it at the slow corners, with +5.5 to +9.0 dB at 3 MHz, and no table showed it.
+     - the filter is not the specified filter; sets IRR at ss_cold, separation and linearity
+     - The response's band and gain at 3 MHz are rows of the project's configuration (0.9 to 1.1 MHz, -1 to +1 dB at every corner) and stand in the README's results table. The circuit fix is the second design of the CA.
+     - bandwidth 0.468 MHz at tt, 0.206 MHz at ss_hot; gain +5.45 dB at tt, +9.04 dB at ss_hot. Both open in signoff/pending.
+   * - 28
+     - The separation bench's image sources had no DC value, so their values at t = 0 entered the operating point of its trim search, which chose code 0 at ss_cold where the response bench chose 1.
+     - a figure better than the circuit
+     - Source, loads, mid-rail and trim pins of every bench come from one fixture (benches/fixture.sp) with an explicit DC value on every source, the Python benches include it too, and every bench prints the code that it applied. ``make test`` prints the table of codes and fails when a bench's code differs from the response bench's.
+     - separation 33.09 dB at ss_cold with code 1 (36.31 dB with code 0 before), open. The codes of all benches agree at every corner.
+   * - 29
+     - A DC input current detunes the filter.
+     - a mixer's DC offset moves the channel
+     - The datasheet states the shift. Holding X at ref with no offset current is part of the second design.
+     - ``signoff sim signoff/cadbiquad.toml dc_input --corner tt``: the centre moves by -0.83% with +2 uA and by -2.31% with -2 uA on both inputs.
+   * - 30
+     - The +6 and -6 agree only at tt, where the non-inverting copy is narrowed by 6%, and IRR splits between the I and Q outputs at ss_cold.
+     - blocks IRR at ss_cold
+     - None in this design. The second design compensates the non-inverting mirror alike on I and Q, with no width set at one corner.
+     - ``signoff sim signoff/cadbiquad.toml ca --corner tt``: ca1_p6_m6_pct and ca2_p6_m6_pct, the +6 at 92.2% of the -6 at u = 20 uA; image_rejection 32.84 dB at ss_cold, open.
+   * - 31
+     - The output compresses from the smallest input, so the small-signal rows describe another filter, and the linearity bench printed no figure where THD was over 1% at 0.5 uA.
+     - blocks linearity; every AC row is taken where no signal lives
+     - The linearity sweep starts at 0.05 uA, so the 1% point is found at every corner, and the bench prints the change of the output per uA from 0.5 to 5 uA. The THD at 0.05 uA does not move with reltol at 1e-5 (note on the linearity sweep). The circuit fix is the second design.
+     - linearity 0.349 uA at tt and 0.079 uA at ss_cold, open; gain_change_db_5ua -6.55 dB at tt, -8.71 dB at ss_hot.
+   * - 32
+     - The input CAs barely hold X against the source.
+     - linearity, noise
+     - None in this design.
+     - ``signoff sim signoff/cadbiquad.toml ca --corner tt``: in_i loop gain 2.95 at 3 MHz, Z_x 2.48 kOhm, -11.9 degrees on the gain of 4, u HD2 2.30% at 5 uA.
+   * - 33
+     - The bias and the mid-rail do not track or sink, and the headroom document came from older cells.
+     - noise follows the bias; vcm under a sinking load
+     - doc/headroom.rst and its table are regenerated from today's cells. The bench also prints X of every CA against vcm, both sides of midrail_ref's follower and the start-up diode of bias_gen.
+     - the headroom bench at ss_cold and ff_hot: the follower's p side carries 0.06 uA at ss_cold, xps is 0.072 and 0.144 V short, X sits +18 to +20 mV and -10 to -11 mV from vcm; startup 1.35 to 2.86 uA. Listed as headroom in signoff/pending.
+   * - 34
+     - The start-up bench saved only the bias current, so a latched class-AB loop or mid-rail would pass.
+     - a start-up fault could pass
+     - The bench compares vcm, every X node, the four integrator nodes and both outputs 20 us after the ramp with the operating point at the same code, and prints the largest departure.
+     - startup_offset_mv 0.0084 mV at tt and 48.4 mV at ss_cold, where the bias starts 12 us after the ramp (note on settling after the supply ramp), listed as startup_settling.
+   * - 35
+     - Some pending rows and comments were not true: the separation row named ss_hot, the damping row blamed the slow corners only, the cross-coupling lag cited figures of another run, the headroom row older figures, and current_amp, bias_gen and one junction perimeter disagreed with the netlist.
+     - the record misleads
+     - Every row of signoff/pending gives figures of the run that it names. The comments on the replica, X-stage and translinear fingers, the copies of the bias diodes and the start-up diode are corrected, and the junction perimeters follow one rule (pd = 2 w + 0.58 um).
+     - signoff/pending against values.csv of this run; response at tt unchanged by the junction values (code 3, 2.9794 MHz, 43.03 dB).

@@ -75,10 +75,10 @@ def results(corners, rows, values):
         cells = [row["name"] + (" (stretch)" if row.get("stretch") else ""), limit(row)]
         chosen = []
         for corner in corners:
-            here = [value for where, value in found if where == corner]
+            here = [value for where, value in found if where.split()[0] == corner and "sample" not in where]
             if here:
                 chosen.append(worst(row, here))
-                cells.append(f"{chosen[-1]:.{3 if row.get('unit') in ('MHz', 'mW') else 2}f}")
+                cells.append(f"{chosen[-1]:.{3 if row.get('unit') in ('MHz', 'mW', 'uA peak') else 2}f}")
             else:
                 cells.append("")
         if not chosen:
@@ -132,14 +132,14 @@ def trim(corners, run):
 
 # figures that no row judges, each with its bench, at every corner
 FIGURES = [
-    ("startup", "startup_offset_mv", "largest departure from the operating point 20 us after the supply ramp (mV)", 2),
-    ("linearity", "gain_change_db_5ua", "change of the output per uA of input from 0.5 to 5 uA at 1.7 V (dB)", 2),
+    ("startup", "startup_offset_mv", "largest departure from the operating point 20 us after the supply ramp (mV)", ".3g"),
+    ("linearity", "gain_change_db_5ua", "change of the output per uA of input from 0.5 to 5 uA at 1.7 V (dB)", ".2f"),
 ]
 
 
 def figures(corners, run):
     body = []
-    for bench, name, description, digits in FIGURES:
+    for bench, name, description, style in FIGURES:
         cells = [description]
         for corner in corners:
             try:
@@ -148,7 +148,7 @@ def figures(corners, run):
                 fail(str(error))
             if not found or len(found) != 1:
                 fail(f"{bench} at {corner}: {name} printed {len(found or [])} times, expected once")
-            cells.append(f"{found[0]:.{digits}f}")
+            cells.append(f"{found[0]:{style}}")
         body.append(cells)
     return grid(["figure"] + corners, body)
 
@@ -186,7 +186,7 @@ def main(arguments):
     text += ["Trim codes", "~~~~~~~~~~", ""]
     text += ["Centre frequency of each code (midpoint of the outer -3 dB edges of out_i); * marks the code that the search applies.", ""]
     text += trim(corners, run)
-    text += ["The code that each bench applied after its own search.", ""]
+    text += ["The code that each bench applied after its own search, the linearity bench at 1.7 V.", ""]
     text += codes(corners, run)
     text += ["Figures with no row", "~~~~~~~~~~~~~~~~~~~", ""]
     text += figures(corners, run)

@@ -14,11 +14,13 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 1230721. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 0d07f1e. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
 | image rejection at 3 MHz | at least 35 dB | 43.0 dB | 32.8 dB | ss_cold | open |
+| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.468 MHz | 0.206 MHz | ss_hot | open |
+| gain at 3 MHz (the project's own row) | -1 to +1 dB | +5.45 dB | +9.04 dB | ss_hot | open |
 | image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 17.5 dB | sample 19 | open |
 | image rejection at typical (stretch) | at least 40 dB | 43.0 dB | | tt only | met |
 | centre frequency after trim | 2.79 to 3.21 MHz | 2.979 MHz | 2.874 MHz | ss_cold | met |
@@ -27,14 +29,14 @@ The table gives the worst figure over the five corners of the specification, fro
 | largest trim step | at most 12% | 11.44% | 11.87% | ff_hot | met |
 | trim cover of 3 MHz | at least 0% | 28.7% | 0.60% | ss_hot | met |
 | input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.48 nA | 6.50 nA | ff_hot | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | not found | not found | tt, ss_cold, ss_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | 0.349 uA | 0.079 uA | ss_cold | open |
 | supply power, idle | at most 0.8 mW | 0.717 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.9 dB | 34.2 dB | ss_hot | open |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.9 dB | 33.1 dB | ss_cold | open |
 | phase margin of every CA loop | at least 55 deg | 74.2 deg | 67.7 deg | ff_cold | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
 | model against transistors, centre frequency | at most 3% | 1.07% | | tt only | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin of at least 81.2 degrees at every corner. THD is above 1% already at 0.5 uA peak, the smallest amplitude that the linearity bench applies, at tt, ss_cold and ss_hot (1.32, 3.09 and 1.99%), and reaches 1% at 0.66 uA at ff_hot and 0.50 uA at ff_cold. The stability bench also breaks the loop of midrail_ref, with at least 74.7 degrees of margin at every corner. With the core extracted the damping of the filter collapses at the slow corners (band 0.21 MHz and +9 dB at 3 MHz at ss_hot), which sets the image rejection and separation there. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin of at least 81.2 degrees at every corner. The filter is not yet H(s): its band is 0.47 MHz at tt and 0.21 MHz at the slow corners, with +5.5 to +9.0 dB at 3 MHz, because the lag of the current amplifiers' copies, multiplied by the +-6 cross-couplings, removes damping from every node. That sets the image rejection and the separation at the slow corners, and the lag falls as the signal grows, so the output per uA of input drops by 3.3 to 8.7 dB from 0.5 to 5 uA and THD reaches 1% well below 1 uA. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 74.7 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 
@@ -115,3 +117,4 @@ The sign-off is the `signoff` command, a tool that the project needs and does no
 - doc/notes/finger-models.md: why every transistor is written one line a finger.
 - doc/notes/behavioural-model.md: the Verilog-A model, its fit and the model bench, with the long records.
 - doc/notes/trim-range.md and doc/notes/extracted-damping.md: the trim range on the drawn core, and the damping of the filter with the core extracted.
+- doc/notes/linearity-sweep.md and doc/notes/start-up-settling.md: the linearity sweep from 0.05 uA, and the late start of the bias at ss_cold.
