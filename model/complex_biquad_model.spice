@@ -4,7 +4,7 @@
 
 * mid-rail
 * vcm is the transistor filter's operating point at the same corner, so no bias or mid-rail block is modelled
-vvcm vcm vss {model_vcm}
+vvcm vcm vss dc {model_vcm}
 
 * input amplifiers, gain 4
 nin_i in_i vcm n1i vcm vcm vcm in_i_model
