@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+from tables import grid
+
 CORNERS = ["ss_cold", "ff_hot"]
 ROLES = {
     "xcg": "common-gate input", "xp13": "input bias source", "xp5": "replica diode", "xn5": "replica sink",
@@ -74,11 +76,7 @@ def figure(runs, corner, name):
 
 
 def table(header, body):
-    widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    return "\n".join(lines + [rule])
+    return "\n".join(grid(header, body)).rstrip("\n")
 
 
 def branches(runs):

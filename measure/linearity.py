@@ -67,7 +67,7 @@ def run_outputs(path):
 
 
 def run_distortion(path):
-    return max(thd for _, thd in run_outputs(path))
+    return distortions([run_outputs(path)])[0]
 
 
 def read_sweep(directory):
@@ -78,11 +78,6 @@ def read_sweep(directory):
 
 def distortions(runs):
     return [max(thd for _, thd in outputs) for outputs in runs]
-
-
-def sweep(directory):
-    amplitudes, runs = read_sweep(directory)
-    return amplitudes, distortions(runs)
 
 
 # the smaller output at each amplitude, so that both ends of a ratio take the same rule

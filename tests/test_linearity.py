@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.linearity import measure, run_distortion, sweep
+from measure.linearity import distortions, measure, read_sweep, run_distortion
 from measure.spicedata import MeasureError
 
 TONE = 3e6
@@ -110,7 +110,8 @@ def test_flat_output_fails(spice, tmp_path):
 
 def test_sweep_gives_the_worse_output_at_each_amplitude(spice, tmp_path):
     write_sweep(spice, tmp_path, [1.0, 2.0, 5.0, 10.0], half_square_law, square_law)
-    amplitudes, thd = sweep(tmp_path)
+    amplitudes, runs = read_sweep(tmp_path)
+    thd = distortions(runs)
     assert amplitudes == [1.0, 2.0, 5.0, 10.0]
     assert thd == pytest.approx([1e-3, 4e-3, 25e-3, 0.1], rel=1e-3)
 
@@ -123,7 +124,7 @@ def test_damaged_sweep_fails(spice, tmp_path, damage, message):
     else:
         (tmp_path / "lin_3.txt").write_text("")
     with pytest.raises(MeasureError, match=message):
-        sweep(tmp_path)
+        read_sweep(tmp_path)
 
 def test_known_distortion(spice, tmp_path):
     write_run(spice, tmp_path, 1, 5.0, 0.004, 0.001)
