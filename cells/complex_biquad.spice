@@ -7,38 +7,35 @@ xbias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias_gen
 xmid vdd vss ib6 vcm midrail_ref
 
 * input amplifiers, gain 4
-xin_i in_i vcm ib0 vdd vss gpii gnii current_amp
-xccpi vdd gpii sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xccni gnii vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xin_i4 n1i gpii gnii vdd vss ca_out_ninv8
-xin_q in_q vcm ib1 vdd vss gpiq gniq current_amp
-xccpq vdd gpiq sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xccnq gniq vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xin_q4 n1q gpiq gniq vdd vss ca_out_ninv8
+xin_i in_i vcm ib0 vdd vss gpii gnii vcpii vcnii current_amp iq=2 cac=2
+xin_i4 n1i gpii gnii vcpii vcnii vdd vss ca_out_ninv8
+xin_q in_q vcm ib1 vdd vss gpiq gniq vcpiq vcniq current_amp iq=2 cac=2
+xin_q4 n1q gpiq gniq vcpiq vcniq vdd vss ca_out_ninv8
 
 * first integrators
 xcore vdd vss vcm ib2 ib3 n1i n1q n2i n2q trim0 trim1 trim2 integrator_core
 
 * second integrator, i path: one resistor and one capacitor equal to the core's 8 segments and 18 units
 xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=217.8
-xc2_i n2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
-xt2_i n2i vss trim0 trim1 trim2 trim_bank
-xca2_i x2i vcm ib4 vdd vss gp2i gn2i current_amp
-xca2_i_1 n2i gp2i gn2i vdd vss ca_out_ninv2
-xca2_i_m n1i gp2i gn2i vdd vss ca_out_inv2
-* the non-inverting copy is 6% narrow to match the inverting one
-xca2_i_6 n2q gp2i gn2i vdd vss ca_out_ninv12 wf=0.94
-xca2_i_o out_i gp2i gn2i vdd vss ca_out_ninv1 wf=0.5
+xrs2_i n2i c2i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xc2_i c2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
+xt2_i c2i vss trim0 trim1 trim2 trim_bank
+xca2_i x2i vcm ib4 vdd vss gp2i gn2i vcp2i vcn2i current_amp iq=3.5
+xca2_i_1 n2i gp2i gn2i vcp2i vcn2i vdd vss ca_out_ninv2
+xca2_i_m n1i gp2i gn2i vcp2i vcn2i vdd vss ca_out_inv2
+xca2_i_6 n2q gp2i gn2i vcp2i vcn2i vdd vss ca_out_ninv12
+xca2_i_o out_i gp2i gn2i vcp2i vcn2i vdd vss ca_out_ninv1 wf=0.5
 
 * second integrator, q path
 xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=217.8
-xc2_q n2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
-xt2_q n2q vss trim0 trim1 trim2 trim_bank
-xca2_q x2q vcm ib5 vdd vss gp2q gn2q current_amp
-xca2_q_1 n2q gp2q gn2q vdd vss ca_out_ninv2
-xca2_q_m n1q gp2q gn2q vdd vss ca_out_inv2
-xca2_q_6 n2i gp2q gn2q vdd vss ca_out_inv12
-xca2_q_o out_q gp2q gn2q vdd vss ca_out_ninv1 wf=0.5
+xrs2_q n2q c2q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xc2_q c2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
+xt2_q c2q vss trim0 trim1 trim2 trim_bank
+xca2_q x2q vcm ib5 vdd vss gp2q gn2q vcp2q vcn2q current_amp iq=3.5
+xca2_q_1 n2q gp2q gn2q vcp2q vcn2q vdd vss ca_out_ninv2
+xca2_q_m n1q gp2q gn2q vcp2q vcn2q vdd vss ca_out_inv2
+xca2_q_6 n2i gp2q gn2q vcp2q vcn2q vdd vss ca_out_inv12
+xca2_q_o out_q gp2q gn2q vcp2q vcn2q vdd vss ca_out_ninv1 wf=0.5
 
 * wire loads
 cwn1i n1i vss 40f

@@ -16,30 +16,30 @@ xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 * 18 units of the capacitor array: each trim bit's first step is then 2/18 of the fixed part
-xc1_i1 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i2 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i3 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i4 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i5 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i6 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i7 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i8 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i9 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i10 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i11 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i12 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i13 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i14 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i15 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i16 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i17 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i18 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xt1_i n1i vss trim0 trim1 trim2 trim_bank
-xca1_i x1i vcm ib_i vdd vss gp1i gn1i current_amp
-xca1_i_d n1i gp1i gn1i vdd vss ca_out_inv1 wf=0.828
-xca1_i_1 n2i gp1i gn1i vdd vss ca_out_ninv2
-* the non-inverting copy is 6% narrow to match the inverting one
-xca1_i_6 n1q gp1i gn1i vdd vss ca_out_ninv12 wf=0.94
+xc1_i1 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i2 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i3 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i4 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i5 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i6 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i7 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i8 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i9 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i10 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i11 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i12 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i13 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i14 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i15 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i16 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i17 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xt1_i c1i vss trim0 trim1 trim2 trim_bank
+xca1_i x1i vcm ib_i vdd vss gp1i gn1i vcp1i vcn1i current_amp iq=2
+xca1_i_d n1i gp1i gn1i vcp1i vcn1i vdd vss ca_out_inv1 wf=0.828
+xca1_i_1 n2i gp1i gn1i vcp1i vcn1i vdd vss ca_out_ninv2
+xca1_i_6 n1q gp1i gn1i vcp1i vcn1i vdd vss ca_out_ninv12
 
 * q path
 * r as eight segments interleaved with the other path's, 24.95 kohm at tt (3.2% above the
@@ -55,27 +55,28 @@ xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_q r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 * 18 units of the capacitor array: each trim bit's first step is then 2/18 of the fixed part
-xc1_q1 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q2 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q3 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q4 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q5 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q6 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q7 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q8 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q9 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q10 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q11 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q12 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q13 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q14 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q15 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q16 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q17 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q18 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xt1_q n1q vss trim0 trim1 trim2 trim_bank
-xca1_q x1q vcm ib_q vdd vss gp1q gn1q current_amp
-xca1_q_d n1q gp1q gn1q vdd vss ca_out_inv1 wf=0.828
-xca1_q_1 n2q gp1q gn1q vdd vss ca_out_ninv2
-xca1_q_6 n1i gp1q gn1q vdd vss ca_out_inv12
+xc1_q1 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q2 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q3 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q4 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q5 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q6 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q7 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q8 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q9 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q10 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q11 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q12 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q13 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q14 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q15 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q16 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q17 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q18 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xrs1_q n1q c1q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xt1_q c1q vss trim0 trim1 trim2 trim_bank
+xca1_q x1q vcm ib_q vdd vss gp1q gn1q vcp1q vcn1q current_amp iq=2
+xca1_q_d n1q gp1q gn1q vcp1q vcn1q vdd vss ca_out_inv1 wf=0.828
+xca1_q_1 n2q gp1q gn1q vcp1q vcn1q vdd vss ca_out_ninv2
+xca1_q_6 n1i gp1q gn1q vcp1q vcn1q vdd vss ca_out_inv12
 .ends

@@ -11,43 +11,53 @@ CELL = Path(__file__).with_name("current_amp.spice")
 MARK = "* output copies, written by cells/output_copies.py from here on"
 INVERTING = [1, 2, 12]
 NON_INVERTING = [1, 2, 8, 12]
+# the input gain of 4 copies two units into mirrors of 1:2, which saves a third of its
+# current; the input gain is alike on i and q, so its mirror lag costs no image rejection
+MIRROR_RATIO = {8: 2}
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
+MIRROR_NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def finger(name, drain, gate, source, model, width, length):
+def finger(name, drain, gate, source, model, width, length, body=None):
     area = f"{{0.29*{width}}}"
     perimeter = f"{{2*{width}+0.58}}"
-    return f"{name} {drain} {gate} {source} {source} {model} w={{{width}}} l={{{length}}} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}"
+    return f"{name} {drain} {gate} {source} {body or source} {model} w={{{width}}} l={{{length}}} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-# one unit is half the x stage, one of its two pfet fingers of 1.2 um and one of its two nfet
-# fingers of 0.5 um, both 0.5 um long, so n units copy the x stage n/2 times.
-# below 0.42 um the nfet keeps its w/l with a longer channel
-P_WIDTH, N_WIDTH = "1.2*wf", "max(0.42,0.5*wf)"
-N_LENGTH = "0.5*max(0.42,0.5*wf)/(0.5*wf)"
-MIRROR_LENGTH = "0.75*max(0.42,0.5*wf)/(0.5*wf)"
+# one unit is half the x stage, one of its two pfet fingers of 6 um and one of its two nfet
+# fingers of 1 um, both 1 um long, so n units copy the x stage n/2 times
+P_WIDTH, N_WIDTH = "6*wf", "max(0.42,wf)"
+N_LENGTH = "max(0.42,wf)/wf"
+
+# the cascodes run at the density of their replicas in current_amp, so each copy's drain sits
+# near ref as the x stage's does, and the mirror diodes can sit lower than the output node
+P_CASCODE, N_CASCODE = "4*wf", "max(0.42,2*wf)"
+# mirrors of 1 um: at this length the diode and the output, whose drain swings, differ little
+N_MIRROR, P_MIRROR = "max(0.42,wf)", "2*wf"
 
 
 def inverting(units):
-    lines = [f".subckt ca_out_inv{units} out gp gn vdd vss wf=1"]
+    lines = [f".subckt ca_out_inv{units} out gp gn vcp vcn vdd vss wf=1"]
     for k in range(1, units + 1):
-        lines.append(finger(f"xp{k}", "out", "gp", "vdd", PFET, P_WIDTH, "0.5"))
+        lines.append(finger(f"xp{k}", "out", "gp", "vdd", PFET, P_WIDTH, "1"))
         lines.append(finger(f"xn{k}", "out", "gn", "vss", NFET, N_WIDTH, N_LENGTH))
     return lines + [".ends"]
 
 
-def non_inverting(units):
-    # the mirror length trades its lag against the gain error from its diode voltage
-    lines = [f".subckt ca_out_ninv{units} out gp gn vdd vss wf=1"]
+def non_inverting(units, ratio=1):
+    lines = [f".subckt ca_out_ninv{units} out gp gn vcp vcn vdd vss wf=1"]
+    for k in range(1, units // ratio + 1):
+        lines.append(finger(f"xp{k}", f"c{k}", "gp", "vdd", PFET, P_WIDTH, "1"))
+        lines.append(finger(f"xpc{k}", "a", "vcp", f"c{k}", PFET, P_CASCODE, "0.5", "vdd"))
+        lines.append(finger(f"xna{k}", "a", "a", "vss", MIRROR_NFET, N_MIRROR, "1"))
+        lines.append(finger(f"xn{k}", f"d{k}", "gn", "vss", NFET, N_WIDTH, N_LENGTH))
+        lines.append(finger(f"xnc{k}", "b", "vcn", f"d{k}", NFET, N_CASCODE, "0.5", "vss"))
+        lines.append(finger(f"xpa{k}", "b", "b", "vdd", PFET, P_MIRROR, "1"))
     for k in range(1, units + 1):
-        lines.append(finger(f"xp{k}", "a", "gp", "vdd", PFET, P_WIDTH, "0.5"))
-        lines.append(finger(f"xna{k}", "a", "a", "vss", NFET, N_WIDTH, MIRROR_LENGTH))
-        lines.append(finger(f"xnb{k}", "out", "a", "vss", NFET, N_WIDTH, MIRROR_LENGTH))
-        lines.append(finger(f"xn{k}", "b", "gn", "vss", NFET, N_WIDTH, N_LENGTH))
-        lines.append(finger(f"xpa{k}", "b", "b", "vdd", PFET, P_WIDTH, "0.75"))
-        lines.append(finger(f"xpb{k}", "out", "b", "vdd", PFET, P_WIDTH, "0.75"))
+        lines.append(finger(f"xnb{k}", "out", "a", "vss", MIRROR_NFET, N_MIRROR, "1"))
+        lines.append(finger(f"xpb{k}", "out", "b", "vdd", PFET, P_MIRROR, "1"))
     return lines + [".ends"]
 
 
@@ -58,7 +68,7 @@ def main():
     for units in INVERTING:
         cells += inverting(units) + [""]
     for units in NON_INVERTING:
-        cells += non_inverting(units) + [""]
+        cells += non_inverting(units, MIRROR_RATIO.get(units, 1)) + [""]
     CELL.write_text(head + "\n".join(cells).rstrip() + "\n")
 
 
