@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.amplifier import read_figures, sigma_percent  # noqa: E402
+from measure.amplifier import read_figures, sigma_degrees, sigma_percent  # noqa: E402
 from measure.spicedata import MeasureError, format_figure  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "cadbiquad.sim.ca" / "spec" / "ca"
@@ -21,13 +21,17 @@ def spread(folder, corner):
         raise MeasureError(f"{folder}: {len(samples)} samples at {corner}, a spread needs 2 or more")
     runs = [read_figures(path / "command.log") for path in samples]
     names = [name for name in runs[0] if name.endswith(("_gain", "_zx_ohm")) and not name.endswith("_loop_gain")]
+    lags = [name for name in runs[0] if name.endswith("_lag_deg") and not name.endswith("_net_lag_deg")]
     if not names:
         raise MeasureError(f"{samples[0]}: no copy gain or Z_x")
+    if not lags:
+        raise MeasureError(f"{samples[0]}: no copy lag")
     for path, run in zip(samples[1:], runs[1:]):
         if set(run) != set(runs[0]):
             raise MeasureError(f"{path}: its figures differ from those of {samples[0].name}")
     figures = [("samples", len(runs))]
     figures += [(f"{name}_sigma_pct", sigma_percent([run[name] for run in runs], name)) for name in names]
+    figures += [(f"{name[: -len('_deg')]}_sigma_deg", sigma_degrees([run[name] for run in runs], name)) for name in lags]
     return figures
 
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 from pathlib import Path
@@ -139,3 +140,98 @@ def sigma_percent(values, description):
     if mean == 0:
         raise MeasureError(f"{description}: mean is zero")
     return 100 * np.std(values, ddof=1) / abs(mean)
+
+
+def sigma_degrees(values, description):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError(f"{description}: {values.size} samples, a spread needs 2 or more")
+    return np.std(values, ddof=1)
+
+
+def lag_deg(gain, description):
+    """Lag of a complex gain behind the real axis that it lies nearest, positive for a delay."""
+    if not np.isfinite(gain) or gain.real == 0:
+        raise MeasureError(f"{description}: gain {gain:.4g} lies on no real axis")
+    return -math.degrees(cmath.phase(gain * np.sign(gain.real)))
+
+
+def pair_mismatch(plus, minus, description):
+    """Gain of the +6 over the -6 less one, in percent, and the lag of the +6 less that of the -6."""
+    if not np.sign(plus.real) * np.sign(minus.real) < 0:
+        raise MeasureError(f"{description}: the two copies have the same sign")
+    return 100 * (abs(plus) / abs(minus) - 1), lag_deg(plus, description) - lag_deg(minus, description)
+
+
+def lead(impedance, frequency, description):
+    """Series resistance, capacitance and lead angle of an integrating branch Rs + 1/(j w C)."""
+    if not np.isfinite(impedance) or impedance.imag >= 0:
+        raise MeasureError(f"{description}: branch impedance {impedance:.4g} is not capacitive")
+    if impedance.real < 0:
+        raise MeasureError(f"{description}: branch impedance {impedance:.4g} has a negative real part")
+    omega = 2 * math.pi * frequency
+    resistance, capacitance = impedance.real, -1 / (omega * impedance.imag)
+    return resistance, capacitance, math.degrees(math.atan(omega * resistance * capacitance))
+
+
+def unity_crossing(frequency, loop, description):
+    """The frequency where |T| last falls through 1, interpolated on log scales."""
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0) or not np.all(np.isfinite(magnitude)):
+        raise MeasureError(f"{description}: loop gain is zero or not finite somewhere")
+    level = np.log10(magnitude)
+    if level[-1] >= 0:
+        raise MeasureError(f"{description}: |T| is still {magnitude[-1]:.3g} at {frequency[-1]:g} Hz")
+    falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
+    if falls.size == 0:
+        raise MeasureError(f"{description}: |T| never falls through 1")
+    index = falls[-1]
+    share = level[index] / (level[index] - level[index + 1])
+    return 10 ** (math.log10(frequency[index]) + share * math.log10(frequency[index + 1] / frequency[index]))
+
+
+def pole_frequency(frequency, impedance, description):
+    """The lowest frequency where the phase of a node's impedance falls through -45 degrees."""
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise MeasureError(f"{description}: impedance is zero or not finite somewhere")
+    phase = np.degrees(np.unwrap(np.angle(impedance)))
+    if not -45 < phase[0] < 45:
+        raise MeasureError(f"{description}: phase {phase[0]:.1f} deg at {frequency[0]:g} Hz, not resistive")
+    falls = np.flatnonzero((phase[:-1] > -45) & (phase[1:] <= -45))
+    if falls.size == 0:
+        raise MeasureError(f"{description}: phase never falls through -45 deg")
+    index = falls[0]
+    share = (phase[index] + 45) / (phase[index] - phase[index + 1])
+    return 10 ** (math.log10(frequency[index]) + share * math.log10(frequency[index + 1] / frequency[index]))
+
+
+def read_point(path, vectors):
+    """Named values of a one-line wrdata file, as an operating point writes it."""
+    names = header(path)
+    lines = [line for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines) - 1} data lines, expected one")
+    fields = lines[1].split()
+    if len(fields) != len(names):
+        raise MeasureError(f"{path}: {len(fields)} values under {len(names)} names")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasureError(f"{path}: not a number ({lines[1].strip()!r})") from error
+    found = {}
+    for vector in vectors:
+        if names.count(vector) != 1:
+            raise MeasureError(f"{path}: {vector} appears {names.count(vector)} times")
+        value = values[names.index(vector)]
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {vector} is {value}")
+        found[vector] = value
+    return found
+
+
+def lag_change(lags, low, high, description):
+    """Lag at the high amplitude less the lag at the low one."""
+    missing = [amplitude for amplitude in (low, high) if amplitude not in lags]
+    if missing:
+        raise MeasureError(f"{description}: no lag at {', '.join(f'{amplitude:g} uA' for amplitude in missing)}")
+    return lags[high] - lags[low]

@@ -6,14 +6,22 @@ import pytest
 
 from measure.amplifier import (
     at_tone,
+    lag_change,
+    lag_deg,
     largest,
+    lead,
     noise_share,
+    pair_mismatch,
+    pole_frequency,
     ratio,
     read_ac,
     read_figures,
     read_named,
+    read_point,
     read_tian,
+    sigma_degrees,
     sigma_percent,
+    unity_crossing,
 )
 from measure.spicedata import MeasureError
 
@@ -228,3 +236,138 @@ def test_sigma_in_percent():
         sigma_percent([6.0], "gain")
     with pytest.raises(MeasureError, match="mean is zero"):
         sigma_percent([-1.0, 1.0], "gain")
+
+
+def rotated(gain, lag):
+    return gain * np.exp(-1j * math.radians(lag))
+
+
+@pytest.mark.parametrize("gain, lag", [(6.0, 2.5), (-6.0, 2.5), (0.414, -1.2), (-1.0, -0.3)])
+def test_lag_from_either_real_axis(gain, lag):
+    assert lag_deg(rotated(gain, lag), "copy") == pytest.approx(lag, abs=1e-9)
+
+
+def test_lag_of_a_gain_with_no_sign_fails():
+    with pytest.raises(MeasureError, match="no real axis"):
+        lag_deg(3j, "copy")
+    with pytest.raises(MeasureError, match="no real axis"):
+        lag_deg(complex("nan"), "copy")
+
+
+def test_plus_six_against_minus_six_in_both_orders():
+    plus, minus = rotated(6.03, 1.5), rotated(-6.0, 1.0)
+    gain, phase = pair_mismatch(plus, minus, "ca1")
+    assert gain == pytest.approx(0.5, abs=1e-9)
+    assert phase == pytest.approx(0.5, abs=1e-9)
+    gain, phase = pair_mismatch(minus, plus, "ca1")
+    assert gain == pytest.approx(100 * (6.0 / 6.03 - 1), abs=1e-9)
+    assert phase == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_copies_of_one_sign_fail():
+    with pytest.raises(MeasureError, match="same sign"):
+        pair_mismatch(rotated(6.0, 1.0), rotated(6.0, 1.5), "ca1")
+
+
+def test_lead_of_known_branch(cases):
+    # tests/cases/ca/lead.sp: 300 ohm in series with 10 pf, driven by vlead_n1i
+    frequency, currents = read_ac(cases / "ca" / "lead.txt", ["i(vlead_n1i)"])
+    impedance = 1 / -at_tone(frequency, currents["i(vlead_n1i)"], "lead.txt")
+    resistance, capacitance, angle = lead(impedance, 3e6, "n1i")
+    assert resistance == pytest.approx(300, rel=1e-5)
+    assert capacitance == pytest.approx(10e-12, rel=1e-5)
+    assert angle == pytest.approx(math.degrees(math.atan(2 * math.pi * 3e6 * 300 * 10e-12)), abs=1e-4)
+    assert angle == pytest.approx(3.2366, abs=1e-4)
+
+
+@pytest.mark.parametrize("impedance, message", [
+    (300 + 5000j, "not capacitive"),
+    (-300 - 5000j, "negative real part"),
+    (complex("nan"), "not capacitive"),
+])
+def test_branch_that_is_no_lead_fails(impedance, message):
+    with pytest.raises(MeasureError, match=message):
+        lead(impedance, 3e6, "n1i")
+
+
+def test_unity_crossing_of_known_loop(cases):
+    frequency, loop = read_tian(*tian_files(cases), "v(x)", "i(vtian)")
+    dense = np.logspace(4, 9, 5001)
+    exact = dense[np.argmin(np.abs(np.abs(expected_loop(dense)) - 1))]
+    assert unity_crossing(frequency, loop, "loop") == pytest.approx(exact, rel=0.02)
+
+
+def test_unity_crossing_takes_the_last_fall():
+    frequency = np.array([1e5, 1e6, 1e7, 1e8, 1e9])
+    loop = np.array([0.5, 10.0, 0.1, 10.0, 0.1])
+    assert unity_crossing(frequency, loop, "loop") == pytest.approx(10**8.5, rel=1e-9)
+    assert unity_crossing(frequency[:3], loop[:3], "loop") == pytest.approx(10**6.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("loop, message", [
+    ([10.0, 5.0, 2.0], "still 2"),
+    ([0.5, 0.2, 0.1], "never falls"),
+    ([10.0, 0.0, 0.1], "zero or not finite"),
+])
+def test_loop_with_no_crossing_fails(loop, message):
+    with pytest.raises(MeasureError, match=message):
+        unity_crossing(np.array([1e6, 1e7, 1e8]), np.array(loop), "loop")
+
+
+def test_pole_of_known_node(cases):
+    # tests/cases/ca/lead.sp: 20 kohm in parallel with 1 pf
+    frequency, columns = read_ac(cases / "ca" / "open.txt", ["v(x)"])
+    pole = pole_frequency(frequency, columns["v(x)"], "open.txt")
+    assert pole == pytest.approx(1 / (2 * math.pi * 20e3 * 1e-12), rel=2e-3)
+
+
+def test_pole_is_the_first_of_two():
+    frequency = np.logspace(4, 10, 601)
+    s = 2j * math.pi * frequency
+    impedance = 1e4 / ((1 + s / (2 * math.pi * 2e7)) * (1 + s / (2 * math.pi * 2e9)))
+    assert pole_frequency(frequency, impedance, "x") == pytest.approx(2e7, rel=0.02)
+
+
+@pytest.mark.parametrize("impedance, message", [
+    (lambda s: 1e4 * (1 + s / 1e8), "never falls"),
+    (lambda s: 1 / (s * 1e-12), "not resistive"),
+    (lambda s: 0 * s, "zero or not finite"),
+])
+def test_node_with_no_pole_fails(impedance, message):
+    frequency = np.logspace(4, 9, 201)
+    with pytest.raises(MeasureError, match=message):
+        pole_frequency(frequency, impedance(2j * math.pi * frequency), "x")
+
+
+def test_supply_current_of_known_point(cases):
+    assert read_point(cases / "ca" / "op.txt", ["i(vsupply)"]) == {"i(vsupply)": pytest.approx(300e-6, rel=1e-9)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing file"),
+    (" vdd i(vsupply)\n", "0 data lines"),
+    (" vdd i(vsupply)\n 1.8 3e-4\n 1.8 3e-4\n", "2 data lines"),
+    (" vdd i(vsupply)\n 1.8\n", "1 values under 2 names"),
+    (" vdd i(vsupply)\n 1.8 3x-4\n", "not a number"),
+    (" vdd i(vdd)\n 1.8 3e-4\n", "appears 0 times"),
+    (" vdd i(vsupply)\n 1.8 nan\n", "is nan"),
+])
+def test_damaged_point_fails(tmp_path, text, message):
+    path = tmp_path / "op.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_point(path, ["i(vsupply)"])
+
+
+def test_lag_change_and_its_missing_ends():
+    lags = {0.5: 1.25, 2: 1.3, 20: 0.95}
+    assert lag_change(lags, 0.5, 20, "copy") == pytest.approx(-0.3)
+    with pytest.raises(MeasureError, match="no lag at 14 uA"):
+        lag_change(lags, 0.5, 14, "copy")
+
+
+def test_sigma_in_degrees():
+    assert sigma_degrees([1.9, 2.1], "lag") == pytest.approx(math.sqrt(0.02))
+    with pytest.raises(MeasureError, match="1 samples"):
+        sigma_degrees([2.0], "lag")

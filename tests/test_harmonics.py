@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from measure.amplifier import lag_deg
 from measure.harmonics import distortion, drift
 from measure.spicedata import MeasureError, read_table
 
@@ -38,6 +39,16 @@ def test_ratio_of_two_fundamentals_keeps_sign_and_lag():
     sensed_line, _, _ = distortion(time, sensed, 12, "sensed")
     copy_line, _, _ = distortion(time, copy, 12, "copy")
     assert copy_line / sensed_line == pytest.approx(6 * cmath.exp(1j * (math.pi - lag)), rel=1e-5)
+
+
+@pytest.mark.parametrize("gain, lag", [(-6, 1.5), (6, -0.4)])
+def test_lag_of_a_copy_against_its_drive(gain, lag):
+    time = np.arange(0, 18.3 * PERIOD, PERIOD / 256)
+    drive = 0.1 * np.sin(2 * math.pi * TONE * time)
+    copy = gain * 1e-6 * np.sin(2 * math.pi * TONE * time - math.radians(lag)) + 2e-7
+    drive_line, _, _ = distortion(time, drive, 12, "drive")
+    copy_line, _, _ = distortion(time, copy, 12, "copy")
+    assert lag_deg(copy_line / drive_line, "copy") == pytest.approx(lag, abs=1e-3)
 
 
 def test_uneven_time_step():
