@@ -5,28 +5,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PFET_LVT, NFET_LVT = "pfet_01v8_lvt", "nfet_01v8_lvt"
-NFET, PFET = "nfet_01v8", "pfet_01v8"
-
+# one finger of each branch of current_amp, read in in_i and in ca2_i
+AMPLIFIERS = [("in_i", "xdut.xin_i"), ("ca2_i", "xdut.xca2_i")]
 CA_DEVICES = [
-    ("xcg", PFET_LVT), ("xp13", PFET_LVT), ("xp5", PFET_LVT), ("xn5", NFET), ("xpl", PFET_LVT), ("xnl", NFET),
-    ("xcp", PFET_LVT), ("xcn", NFET_LVT), ("xd2", PFET_LVT), ("xdn2", NFET_LVT), ("xp0", PFET_LVT), ("xn0", NFET_LVT),
+    "xpb", "xpn", "xnd", "xps", "xcg", "xns", "xcr", "xnr", "xcpr", "xncp", "xpcn", "xncr", "xpr", "xnpr", "xp0", "xn0",
 ]
-OTHER_DEVICES = [
-    ("ca2_i_6_xp", "xdut.xca2_i_6.xp1", PFET_LVT),
-    ("ca2_i_6_xnb", "xdut.xca2_i_6.xnb1", NFET_LVT),
-    ("ca2_i_6_xn", "xdut.xca2_i_6.xn1", NFET_LVT),
-    ("ca2_i_6_xpb", "xdut.xca2_i_6.xpb1", PFET_LVT),
-    ("ca2_q_6_xp", "xdut.xca2_q_6.xp1", PFET_LVT),
-    ("ca2_q_6_xn", "xdut.xca2_q_6.xn1", NFET_LVT),
-    ("bias_xp1", "xdut.xbias.xp1", PFET),
-    ("bias_xn2", "xdut.xbias.xn2", NFET),
-    ("bias_xo0", "xdut.xbias.xo0", NFET),
-    ("mid_xnt", "xdut.xmid.xnt", NFET),
-    ("mid_xps", "xdut.xmid.xps", PFET_LVT),
-    ("mid_xns", "xdut.xmid.xns", NFET),
-    ("mid_xno", "xdut.xmid.xno", NFET_LVT),
-    ("mid_xpo", "xdut.xmid.xpo", PFET_LVT),
+
+# copies, by instance: the gain-4 copy of in_i, and the +6 and -6 of ca2_i
+COPIES = [
+    ("in_i4", "xdut.xin_i4", "ca_out_ninv8", ["xp1", "xpc1", "xna1", "xnb1", "xn1", "xnc1", "xpa1", "xpb1"]),
+    ("ca2_i_6", "xdut.xca2_i_6", "ca_out_ninv12", ["xp1", "xpc1", "xna1", "xnb1", "xn1", "xnc1", "xpa1", "xpb1"]),
+    ("ca2_q_6", "xdut.xca2_q_6", "ca_out_inv12", ["xp1", "xn1"]),
+]
+BLOCKS = [
+    ("bias", "xdut.xbias", "bias_gen", ["xp1", "xn2", "xo0"]),
+    ("mid", "xdut.xmid", "midrail_ref", ["xnt", "xa2", "xag", "xps", "xdn", "xdp", "xns", "xno", "xpo"]),
 ]
 
 # x nodes of every amplifier, those of ca1 by the drawn core's labels
@@ -54,23 +47,47 @@ TAIL = """.endc
 """
 
 
+def subckt_devices(subckt):
+    """Name and model of every kit transistor in one subckt of the cells, in the order written."""
+    # the output copies are written at the end of the amplifier's file
+    cell = "current_amp" if subckt.startswith("ca_out_") else subckt
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    body = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.M | re.S)
+    if not body:
+        raise SystemExit(f"cells/{cell}.spice: no subckt {subckt}")
+    found = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and re.fullmatch(r"sky130_fd_pr__[pn]fet_01v8(_lvt)?", words[5]):
+            found[words[0]] = words[5].removeprefix("sky130_fd_pr__")
+    return found
+
+
+def model_of(subckt, name):
+    devices = subckt_devices(subckt)
+    if name not in devices:
+        raise SystemExit(f"subckt {subckt} has no transistor {name}")
+    return devices[name]
+
+
 def vector(path, model):
     return f"@m.{path}.msky130_fd_pr__{model}"
 
 
-def fingers(cell, name):
-    text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    found = re.findall(rf"^({name}(?:_\d+)?) ", text, re.M)
+def fingers(subckt, name):
+    found = [device for device in subckt_devices(subckt) if re.fullmatch(rf"{name}(_\d+)?", device)]
     if not found:
-        raise SystemExit(f"cells/{cell}.spice: no finger of {name}")
+        raise SystemExit(f"subckt {subckt}: no finger of {name}")
     return found
 
 
 def devices():
-    for amplifier, path in (("in_i", "xdut.xin_i"), ("ca2_i", "xdut.xca2_i")):
-        for name, model in CA_DEVICES:
-            yield f"{amplifier}_{name}", f"{path}.{name}", model
-    yield from OTHER_DEVICES
+    for amplifier, path in AMPLIFIERS:
+        for name in CA_DEVICES:
+            yield f"{amplifier}_{name}", f"{path}.{name}", model_of("current_amp", name)
+    for label, path, subckt, names in COPIES + BLOCKS:
+        for name in names:
+            yield f"{label}_{name}", f"{path}.{name}", model_of(subckt, name)
 
 
 def echo(*names):
@@ -102,8 +119,11 @@ def node_lines():
 def follower_lines():
     # whole follower, every finger summed, and the net current that vcm delivers
     lines = []
-    for label, name, model in (("n", "xno", NFET_LVT), ("p", "xpo", PFET_LVT)):
-        terms = " + ".join(f"abs({vector('xdut.xmid.' + finger, model)}[id])" for finger in fingers("midrail_ref", name))
+    for label, name in (("n", "xno"), ("p", "xpo")):
+        terms = " + ".join(
+            f"abs({vector('xdut.xmid.' + finger, model_of('midrail_ref', finger))}[id])"
+            for finger in fingers("midrail_ref", name)
+        )
         lines.append(f"let mid_follower_{label}_ua = ({terms}) * 1e6")
     lines.append("let mid_vcm_load_ua = mid_follower_n_ua - mid_follower_p_ua")
     return lines + echo("mid_follower_n_ua", "mid_follower_p_ua", "mid_vcm_load_ua")
@@ -111,7 +131,7 @@ def follower_lines():
 
 def startup_lines():
     # signed and in pa, since the running diode carries picoamperes at most and may leak backwards
-    diode = vector("xdut.xbias.xs1", NFET_LVT)
+    diode = vector("xdut.xbias.xs1", model_of("bias_gen", "xs1"))
     return [
         "let bias_vp_vn_mv = (v(xdut.xbias.vp) - v(xdut.xbias.vn)) * 1e3",
         f"let bias_startup_pa = {diode}[id] * 1e12",

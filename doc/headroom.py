@@ -14,20 +14,29 @@ from pathlib import Path
 
 from tables import grid
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.make_headroom import AMPLIFIERS, BLOCKS, CA_DEVICES, COPIES  # noqa: E402
+
 CORNERS = ["ss_cold", "ff_hot"]
 ROLES = {
-    "xcg": "common-gate input", "xp13": "input bias source", "xp5": "replica diode", "xn5": "replica sink",
-    "xpl": "gp line load", "xnl": "gn line load", "xcp": "class-AB control, p", "xcn": "class-AB control, n",
-    "xd2": "translinear reference, p", "xdn2": "translinear reference, n", "xp0": "X stage, p", "xn0": "X stage, n",
+    "xpb": "bias input diode", "xpn": "bias mirror to the n diode", "xnd": "bias diode, n",
+    "xps": "X bias source", "xcg": "common-gate input", "xns": "gn line sink",
+    "xcr": "common-gate replica", "xnr": "replica sink", "xcpr": "vcp replica", "xncp": "vcp sink",
+    "xpcn": "vcn source", "xncr": "vcn replica", "xpr": "gp replica diode", "xnpr": "gp replica sink",
+    "xp0": "X stage, p", "xn0": "X stage, n",
 }
-OTHERS = {
-    "ca2_i_6_xp": ("ca2_i_6 xp", "+6 copy, p"), "ca2_i_6_xnb": ("ca2_i_6 xnb", "+6 mirror output, n"),
-    "ca2_i_6_xn": ("ca2_i_6 xn", "+6 copy, n"), "ca2_i_6_xpb": ("ca2_i_6 xpb", "+6 mirror output, p"),
-    "ca2_q_6_xp": ("ca2_q_6 xp", "-6 copy, p"), "ca2_q_6_xn": ("ca2_q_6 xn", "-6 copy, n"),
-    "bias_xp1": ("xbias xp1", "beta multiplier mirror"), "bias_xn2": ("xbias xn2", "beta multiplier, k = 4"),
-    "bias_xo0": ("xbias xo0", "bias output sink"), "mid_xnt": ("xmid xnt", "amplifier tail"),
-    "mid_xps": ("xmid xps", "level-shift source"), "mid_xns": ("xmid xns", "level-shift sink"),
-    "mid_xno": ("xmid xno", "follower, n"), "mid_xpo": ("xmid xpo", "follower, p"),
+COPY_ROLES = {
+    "xp1": "copy, p", "xpc1": "cascode, p", "xna1": "mirror diode, n", "xnb1": "mirror output, n",
+    "xn1": "copy, n", "xnc1": "cascode, n", "xpa1": "mirror diode, p", "xpb1": "mirror output, p",
+}
+COPY_NAMES = {"in_i4": "gain-4", "ca2_i_6": "+6", "ca2_q_6": "-6"}
+BLOCK_ROLES = {
+    "bias": {"xp1": "beta multiplier mirror", "xn2": "beta multiplier, k = 4", "xo0": "bias output sink"},
+    "mid": {
+        "xnt": "amplifier tail", "xa2": "amplifier, vcm side", "xag": "amplifier mirror output",
+        "xps": "stack driver", "xdn": "stack diode, n", "xdp": "stack diode, p", "xns": "stack sink",
+        "xno": "follower, n, one finger", "xpo": "follower, p, one finger",
+    },
 }
 NODES = [
     ("vcm_offset_mv", "vcm against the bench's mid-rail", "mV", "+.1f"),
@@ -61,11 +70,21 @@ def log(folder, corner):
 
 
 def rows():
-    for amplifier in ("in_i", "ca2_i"):
-        for device, role in ROLES.items():
-            yield f"{amplifier}_{device}", f"{amplifier} {device}", role
-    for label, (device, role) in OTHERS.items():
-        yield label, device, role
+    for amplifier, _ in AMPLIFIERS:
+        for device in CA_DEVICES:
+            yield f"{amplifier}_{device}", f"{amplifier} {device}", role(ROLES, device)
+    for label, path, _, devices in COPIES:
+        for device in devices:
+            yield f"{label}_{device}", f"{path.split('.')[-1]} {device}", f"{role(COPY_NAMES, label)} {role(COPY_ROLES, device)}"
+    for label, path, _, devices in BLOCKS:
+        for device in devices:
+            yield f"{label}_{device}", f"{path.split('.')[-1]} {device}", role(BLOCK_ROLES.get(label, {}), device)
+
+
+def role(roles, name):
+    if name not in roles:
+        raise SystemExit(f"no role for {name} in doc/headroom.py")
+    return roles[name]
 
 
 def figure(runs, corner, name):

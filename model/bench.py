@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ from benches.netlist import (  # noqa: E402
     CODES,
     CORE,
     TOP,
+    Netlist,
     add_ammeter,
     add_probe_cell,
     check_defined,
@@ -67,12 +69,14 @@ TONE_SWEEP = "ac lin 3 2.9meg 3.1meg"
 RANGE = max(AMPLITUDES_UA) * 1e-6
 # both filters from code 0, driven in quadrature with ac 1
 PARAMETERS = "b0=0 b1=0 b2=0 drive=1 tian_v=0 tian_i=0"
+PASSIVES = ("sky130_fd_pr__res_", "sky130_fd_pr__cap_mim", "trim_bank")
 
-# x node and gate lines of each amplifier of the core, by their schematic names; an extracted
-# core names the nets inside an amplifier or its copies after the instance (xca1_i_c5, xca1_i_6_a)
+# x node and the four gate lines of each amplifier of the core (gp, gn and the cascode biases), by
+# their schematic names; an extracted core names the nets inside an amplifier or its copies after
+# the instance (xca1_i_c5, xca1_i_6_a)
 CORE_AMPLIFIERS = {
-    "ca1_i": ("x1i", "gp1i", "gn1i"),
-    "ca1_q": ("x1q", "gp1q", "gn1q"),
+    "ca1_i": ("x1i", ("gp1i", "gn1i", "vcp1i", "vcn1i")),
+    "ca1_q": ("x1q", ("gp1q", "gn1q", "vcp1q", "vcn1q")),
 }
 
 
@@ -122,6 +126,45 @@ def wire_loads(netlist):
     return loads
 
 
+def passives(netlist, subckt, rename=None, skip=()):
+    """Kit resistors, MIM capacitors and trim banks of one subckt, by nodes, model and size."""
+    rename = rename or {}
+    found = Counter()
+    start, end = netlist.subckts()[subckt]
+    for line in netlist.lines[start + 1 : end]:
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or words[0].lower() in skip:
+            continue
+        nodes = [node.lower() for node in positional(words[1:])]
+        model = nodes[-1]
+        if model.startswith(PASSIVES):
+            sizes = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
+            found[(tuple(rename.get(node, node) for node in nodes[:-1]), model, sizes)] += 1
+    return found
+
+
+def check_passives(netlist):
+    """The model filter must hold the transistor filter's resistors, capacitors and trim banks, node for node.
+
+    A lead resistor or a capacitor unit in one filter and not in the other moves the model's centre
+    by itself, whatever the fit of the amplifiers.
+    """
+    core = only_instance(netlist, CORE)
+    _, nodes, _ = instance_line(netlist, TOP, core)
+    ports = dict(zip((port.lower() for port in netlist.ports(CORE)), nodes))
+    transistor = passives(netlist, TOP, skip={core}) + passives(netlist, CORE, ports)
+    view = Netlist(MODEL.read_text())
+    model = passives(view, MODEL_TOP)
+    missing, extra = transistor - model, model - transistor
+    if missing or extra:
+        raise MeasureError(f"{MODEL.name} differs from the transistor filter: lacks {listed(missing)}; adds {listed(extra)}")
+
+
+def listed(devices):
+    items = [f"{kind} on {' '.join(ends)} ({' '.join(sizes)}) x{count}" for (ends, kind, sizes), count in devices.items()]
+    return "; ".join(items) or "nothing"
+
+
 def resistive_model(model):
     return model.startswith("sky130_fd_pr__res_")
 
@@ -142,8 +185,8 @@ def probe_core(netlist):
     probes = {name: {"copies": {}} for name in CORE_AMPLIFIERS}
 
     def owner(gate):
-        for name, (_, p_line, n_line) in CORE_AMPLIFIERS.items():
-            if gate in (p_line, n_line) or gate.startswith(f"x{name}_"):
+        for name, (_, lines) in CORE_AMPLIFIERS.items():
+            if gate in lines or gate.startswith(f"x{name}_"):
                 return name
         return None
 
@@ -162,7 +205,7 @@ def probe_core(netlist):
                 continue
             nodes = [node.lower() for node in positional(words[1:])]
             model = nodes[-1]
-            for name, (x_node, _, _) in CORE_AMPLIFIERS.items():
+            for name, (x_node, _) in CORE_AMPLIFIERS.items():
                 if resistive_model(model) and x_node in nodes[:2]:
                     inner, source = ammeter("sense", name, x_node)
                     words[1 + nodes.index(x_node)] = inner
@@ -191,20 +234,28 @@ def probe_core(netlist):
             for node, source in probes[name]["copies"].items():
                 probes[name]["copies"][node] = f"v.{'.'.join(path)}.{source}"
     else:
-        for name, (x_node, p_line, n_line) in CORE_AMPLIFIERS.items():
+        for name, (x_node, lines) in CORE_AMPLIFIERS.items():
             resistors = [instance for _, instance, nodes, child in probed.instances(CORE)
                          if resistive_model(child) and nodes[1:2] == [x_node]]
             if len(resistors) != 1:
                 raise MeasureError(f"{len(resistors)} resistors of {CORE} end on {x_node}, expected one")
             probes[name]["sense"], _, _ = add_ammeter(probed, resistors[0], 1, f"vsense_{name}")
-            copies = [(instance, nodes[0]) for _, instance, nodes, child in probed.instances(CORE)
-                      if child.startswith("ca_out_") and {p_line, n_line} <= set(nodes)]
+            copies = []
+            for _, instance, nodes, child in probed.instances(CORE):
+                if not child.startswith("ca_out_"):
+                    continue
+                # a copy takes all four lines on its ports after the output; one with only some is miswired
+                shared = set(lines) & set(nodes)
+                if shared and (shared != set(lines) or nodes[1:5] != list(lines)):
+                    raise MeasureError(f"{instance} of {CORE} sits on {', '.join(nodes[1:5])}, not on {name}'s lines {', '.join(lines)}")
+                if shared:
+                    copies.append((instance, nodes[0]))
             for instance, node in copies:
                 if node not in targets:
                     raise MeasureError(f"{instance} of {CORE} drives {node}, not an integrator node")
                 probes[name]["copies"][node], _, _ = add_ammeter(probed, instance, 0, f"vcopy_{name}_{node}")
 
-    for name, (x_node, _, _) in CORE_AMPLIFIERS.items():
+    for name, (x_node, _) in CORE_AMPLIFIERS.items():
         if not probes[name]["copies"]:
             raise MeasureError(f"no output of {name} found in {CORE}")
         probes[name]["x"] = f"v({vector_node(probed, path, CORE, x_node)})"
@@ -443,6 +494,7 @@ def main():
             note(f"{CORE} is extracted: its amplifiers are probed in place for gain, lag and x impedance")
         amplifiers = schematic_core(netlist.copy())
         check_defined(amplifiers)
+        check_passives(amplifiers)
         add_probe_cell(amplifiers)
         amplifier_cells = folder / "amplifier_cells.spice"
         amplifier_cells.write_text(amplifiers.text())

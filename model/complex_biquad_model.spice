@@ -10,7 +10,7 @@ vvcm vcm vss dc {model_vcm}
 nin_i in_i vcm n1i vcm vcm vcm in_i_model
 nin_q in_q vcm n1q vcm vcm vcm in_q_model
 
-* first integrators, the drawn core's eight segments and 18 units
+* first integrators, the drawn core's eight segments, and 18 units behind the lead resistor
 xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
@@ -19,25 +19,26 @@ xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_i8 r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xc1_i1 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i2 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i3 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i4 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i5 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i6 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i7 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i8 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i9 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i10 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i11 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i12 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i13 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i14 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i15 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i16 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i17 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_i18 n1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xt1_i n1i vss trim0 trim1 trim2 trim_bank
+xc1_i1 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i2 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i3 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i4 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i5 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i6 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i7 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i8 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i9 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i10 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i11 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i12 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i13 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i14 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i15 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i16 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i17 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xt1_i c1i vss trim0 trim1 trim2 trim_bank
 nca1_i x1i vcm n1i n2i n1q vcm ca1_i_model
 
 xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
@@ -48,36 +49,39 @@ xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
 xr1_q8 r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xc1_q1 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q2 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q3 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q4 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q5 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q6 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q7 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q8 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q9 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q10 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q11 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q12 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q13 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q14 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q15 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q16 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q17 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xc1_q18 n1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xt1_q n1q vss trim0 trim1 trim2 trim_bank
+xc1_q1 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q2 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q3 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q4 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q5 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q6 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q7 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q8 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q9 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q10 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q11 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q12 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q13 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q14 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q15 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q16 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q17 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xc1_q18 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
+xrs1_q n1q c1q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xt1_q c1q vss trim0 trim1 trim2 trim_bank
 nca1_q x1q vcm n1q n2q n1i vcm ca1_q_model
 
-* second integrators
+* second integrators, the capacitor behind the lead resistor
 xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=217.8
-xc2_i n2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
-xt2_i n2i vss trim0 trim1 trim2 trim_bank
+xrs2_i n2i c2i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xc2_i c2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
+xt2_i c2i vss trim0 trim1 trim2 trim_bank
 nca2_i x2i vcm n2i n1i n2q out_i ca2_i_model
 
 xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=217.8
-xc2_q n2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
-xt2_q n2q vss trim0 trim1 trim2 trim_bank
+xrs2_q n2q c2q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xc2_q c2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
+xt2_q c2q vss trim0 trim1 trim2 trim_bank
 nca2_q x2q vcm n2q n1q n2i out_q ca2_q_model
 
 * wire loads, those of the transistor filter at the same corner

@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from benches.netlist import FIXTURE
+from benches.netlist import FIXTURE, ROOT, Netlist
 from measure.model import (
     check_monotonic,
     class_ab_terms,
@@ -19,7 +19,7 @@ from measure.model import (
     spice_number,
 )
 from measure.spicedata import MeasureError
-from model import records
+from model import bench, records
 
 TONE = 3e6
 PERIOD = 1 / TONE
@@ -190,3 +190,45 @@ def test_record_deck_gives_its_values_after_the_fixture():
     assert "vdd vdd 0 dc {vdd}" in lines[:include]
     assert lines[include + 1] == ".param b0=1 b1=0 b2=1 amp=1u"
     assert lines[include + 2 : include + 4] == [".control", "pre_osdi /run/current_amp.osdi"]
+
+
+def filter_cells():
+    cells = ["current_amp", "bias_gen", "trim_bank", "integrator_core", "midrail_ref", "complex_biquad"]
+    netlist = Netlist("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in cells))
+    netlist.drop_repeats()
+    return netlist
+
+
+def test_model_filter_holds_the_passives_of_the_cells():
+    bench.check_passives(filter_cells())
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("xrs1_q n1q c1q", "xrs1_q n1q n1q"), "lacks sky130_fd_pr__res_high_po on n1q c1q vss"),
+    (("xt2_i c2i vss", "xt2_i n2i vss"), "adds trim_bank on n2i vss"),
+    (("xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26", "xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.5"), "w=16.5"),
+])
+def test_model_filter_that_differs_from_the_cells_fails(tmp_path, monkeypatch, edit, message):
+    text = bench.MODEL.read_text()
+    assert edit[0] in text
+    changed = tmp_path / "model.spice"
+    changed.write_text(text.replace(edit[0], edit[1]))
+    monkeypatch.setattr(bench, "MODEL", changed)
+    with pytest.raises(MeasureError, match=message):
+        bench.check_passives(filter_cells())
+
+
+def test_core_probe_finds_each_copy_on_its_four_lines():
+    probed, probes = bench.probe_core(filter_cells())
+    assert sorted(probes["ca1_i"]["copies"]) == ["n1i", "n1q", "n2i"]
+    assert sorted(probes["ca1_q"]["copies"]) == ["n1i", "n1q", "n2q"]
+    assert probes["ca1_i"]["sense"] == "v.xdut.xcore.vsense_ca1_i"
+    assert "vcopy_ca1_q_n1i vcopy_ca1_q_n1i_pin n1i dc 0" in probed.lines
+
+
+def test_core_copy_on_another_amplifier_s_cascode_line_fails():
+    netlist = filter_cells()
+    index = next(i for i, line in enumerate(netlist.lines) if line.startswith("xca1_q_6 "))
+    netlist.lines[index] = netlist.lines[index].replace("vcp1q", "vcp1i")
+    with pytest.raises(MeasureError, match="xca1_q_6 of integrator_core sits on gp1q, gn1q, vcp1i, vcn1q"):
+        bench.probe_core(netlist)

@@ -1,7 +1,7 @@
 import pytest
 
 from benches import stability
-from benches.netlist import Netlist
+from benches.netlist import PROBE, Netlist, add_probe_cell
 from measure.spicedata import MeasureError
 
 FILTER = """.subckt midrail_ref vdd vss ibias vcm
@@ -40,3 +40,47 @@ def test_sense_gate_off_vcm_fails():
 def test_missing_reference_fails():
     with pytest.raises(MeasureError, match="instances of midrail_ref"):
         stability.with_midrail_probe(Netlist(FILTER.replace("ib6 vcm midrail_ref", "ib6 vcm other_ref")))
+
+
+def filter_cells():
+    from benches.netlist import ROOT
+
+    cells = ["current_amp", "bias_gen", "trim_bank", "integrator_core", "midrail_ref", "complex_biquad"]
+    netlist = Netlist("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in cells))
+    netlist.drop_repeats()
+    return netlist
+
+
+def test_probe_cell_takes_every_finger_of_the_x_stage():
+    netlist = filter_cells()
+    add_probe_cell(netlist)
+    start, end = netlist.subckts()[PROBE]
+    body = [line.split() for line in netlist.lines[start + 1 : end]]
+    on_drive = sorted(words[0] for words in body if words and words[1:2] == ["drv"])
+    assert on_drive == ["xn0", "xn0_2", "xp0", "xp0_2"]
+    assert ["vtian", "in", "drv", "dc", "0", "ac", "{tian_v}"] in body
+
+
+def test_ammeters_sit_on_the_cross_couplings_and_the_resistors_of_ca1():
+    netlist = filter_cells()
+    currents = stability.add_ammeters(netlist)
+    assert currents == {
+        "vsense_plus6": "v.xdut.xcore.vsense_plus6",
+        "vsense_minus6": "v.xdut.xcore.vsense_minus6",
+        "vsense_r1_i": "v.xdut.xcore.vsense_r1_i",
+        "vsense_r1_q": "v.xdut.xcore.vsense_r1_q",
+    }
+    assert "vsense_r1_i vsense_r1_i_pin x1i dc 0" in netlist.lines
+
+
+def test_midrail_of_the_cells_is_probed_at_its_sense_gate():
+    probed, sense, _ = stability.with_midrail_probe(filter_cells())
+    start, end = probed.subckts()["midrail_ref"]
+    gates = {}
+    for line in probed.lines[start + 1 : end]:
+        words = line.split()
+        if len(words) > 5 and "fet" in words[5]:
+            gates.setdefault(words[2], []).append(words[0])
+    assert sense == "v(xdut.xmid.vcm_sense)"
+    assert gates["vcm_sense"] == ["xa2"]
+    assert gates["vcm"] == ["xcvm", "xcvn"]
