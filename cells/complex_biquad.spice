@@ -6,11 +6,15 @@
 xbias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias_gen
 xmid vdd vss ib6 vcm midrail_ref
 
-* input amplifiers, gain 4
+* input amplifiers, gain 5
+* 1 pf on gn slows each loop below the pole that the source's 1 pf puts at x, and the
+* gain of 5 makes up what the source then takes at 3 mhz
 xin_i in_i vcm ib0 vdd vss gpii gnii vcpii vcnii current_amp iq=2 cac=2
-xin_i4 n1i gpii gnii vcpii vcnii vdd vss ca_out_ninv8
+xcin_i gnii vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xin_i4 n1i gpii gnii vcpii vcnii vdd vss ca_out_ninv10
 xin_q in_q vcm ib1 vdd vss gpiq gniq vcpiq vcniq current_amp iq=2 cac=2
-xin_q4 n1q gpiq gniq vcpiq vcniq vdd vss ca_out_ninv8
+xcin_q gniq vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xin_q4 n1q gpiq gniq vcpiq vcniq vdd vss ca_out_ninv10
 
 * first integrators
 xcore vdd vss vcm ib2 ib3 n1i n1q n2i n2q trim0 trim1 trim2 integrator_core

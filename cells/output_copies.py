@@ -10,10 +10,10 @@ from pathlib import Path
 CELL = Path(__file__).with_name("current_amp.spice")
 MARK = "* output copies, written by cells/output_copies.py from here on"
 INVERTING = [1, 2, 12]
-NON_INVERTING = [1, 2, 8, 12]
-# the input gain of 4 copies two units into mirrors of 1:2, which saves a third of its
+NON_INVERTING = [1, 2, 10, 12]
+# the input gain of 5 copies five units into mirrors of 1:2, which saves a third of its
 # current; the input gain is alike on i and q, so its mirror lag costs no image rejection
-MIRROR_RATIO = {8: 2}
+MIRROR_RATIO = {10: 2}
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -34,8 +34,10 @@ N_LENGTH = "max(0.42,wf)/wf"
 # the cascodes run at the density of their replicas in current_amp, so each copy's drain sits
 # near ref as the x stage's does, and the mirror diodes can sit lower than the output node
 P_CASCODE, N_CASCODE = "4*wf", "max(0.42,2*wf)"
-# mirrors of 1 um: at this length the diode and the output, whose drain swings, differ little
-N_MIRROR, P_MIRROR = "max(0.42,wf)", "2*wf"
+# narrow short mirrors: at this density the diode sits near the output node's dc level, so the
+# two drains match, and the mirror pole stays near 300 mhz
+N_MIRROR, P_MIRROR = "0.42", "0.42"
+MIRROR_LENGTH = "0.5"
 
 
 def inverting(units):
@@ -51,13 +53,13 @@ def non_inverting(units, ratio=1):
     for k in range(1, units // ratio + 1):
         lines.append(finger(f"xp{k}", f"c{k}", "gp", "vdd", PFET, P_WIDTH, "1"))
         lines.append(finger(f"xpc{k}", "a", "vcp", f"c{k}", PFET, P_CASCODE, "0.5", "vdd"))
-        lines.append(finger(f"xna{k}", "a", "a", "vss", MIRROR_NFET, N_MIRROR, "1"))
+        lines.append(finger(f"xna{k}", "a", "a", "vss", MIRROR_NFET, N_MIRROR, MIRROR_LENGTH))
         lines.append(finger(f"xn{k}", f"d{k}", "gn", "vss", NFET, N_WIDTH, N_LENGTH))
         lines.append(finger(f"xnc{k}", "b", "vcn", f"d{k}", NFET, N_CASCODE, "0.5", "vss"))
-        lines.append(finger(f"xpa{k}", "b", "b", "vdd", PFET, P_MIRROR, "1"))
+        lines.append(finger(f"xpa{k}", "b", "b", "vdd", PFET, P_MIRROR, MIRROR_LENGTH))
     for k in range(1, units + 1):
-        lines.append(finger(f"xnb{k}", "out", "a", "vss", MIRROR_NFET, N_MIRROR, "1"))
-        lines.append(finger(f"xpb{k}", "out", "b", "vdd", PFET, P_MIRROR, "1"))
+        lines.append(finger(f"xnb{k}", "out", "a", "vss", MIRROR_NFET, N_MIRROR, MIRROR_LENGTH))
+        lines.append(finger(f"xpb{k}", "out", "b", "vdd", PFET, P_MIRROR, MIRROR_LENGTH))
     return lines + [".ends"]
 
 

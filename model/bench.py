@@ -22,6 +22,7 @@ from benches.ca import (  # noqa: E402
     schematic_core,
 )
 from benches.netlist import (  # noqa: E402
+    AMPLIFIER,
     CODES,
     CORE,
     TOP,
@@ -127,17 +128,25 @@ def wire_loads(netlist):
 
 
 def passives(netlist, subckt, rename=None, skip=()):
-    """Kit resistors, MIM capacitors and trim banks of one subckt, by nodes, model and size."""
+    """Kit resistors, MIM capacitors and trim banks of one subckt, by nodes, model and size.
+
+    A passive on an amplifier's gate lines (the input amplifiers' compensation) belongs to that
+    amplifier, and the fitted model carries it, so it is left out.
+    """
     rename = rename or {}
     found = Counter()
     start, end = netlist.subckts()[subckt]
+    lines = set()
+    for _, _, nodes, child in netlist.instances(subckt):
+        if child == AMPLIFIER:
+            lines.update(nodes[5:])
     for line in netlist.lines[start + 1 : end]:
         words = line.split()
         if not words or words[0][0].lower() != "x" or words[0].lower() in skip:
             continue
         nodes = [node.lower() for node in positional(words[1:])]
         model = nodes[-1]
-        if model.startswith(PASSIVES):
+        if model.startswith(PASSIVES) and not lines & set(nodes[:-1]):
             sizes = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
             found[(tuple(rename.get(node, node) for node in nodes[:-1]), model, sizes)] += 1
     return found
