@@ -42,10 +42,12 @@ signoff: layout model
 plots:
 	python3 doc/plots.py $(RUN) doc
 
-# the drawn core, built in an empty folder because Magic loads a stale .mag of the same name
+# the drawn core, its amplifier table written from the schematics, built in an empty folder
+# because Magic loads a stale .mag of the same name
 .PHONY: layout
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
+	@python3 layout/devices.py build/layout/devices.tcl
 	@cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/integrator_core.tcl < /dev/null > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 	@test -s build/layout/integrator_core.gds

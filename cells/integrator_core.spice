@@ -34,7 +34,7 @@ xc1_i15 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i16 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i17 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=5
 xt1_i c1i vss trim0 trim1 trim2 trim_bank
 xca1_i x1i vcm ib_i vdd vss gp1i gn1i vcp1i vcn1i current_amp iq=2
 xca1_i_d n1i gp1i gn1i vcp1i vcn1i vdd vss ca_out_inv1 wf=0.828
@@ -73,7 +73,7 @@ xc1_q15 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q16 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q17 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q18 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xrs1_q n1q c1q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xrs1_q n1q c1q vss sky130_fd_pr__res_high_po w=2.85 l=5
 xt1_q c1q vss trim0 trim1 trim2 trim_bank
 xca1_q x1q vcm ib_q vdd vss gp1q gn1q vcp1q vcn1q current_amp iq=2
 xca1_q_d n1q gp1q gn1q vcp1q vcn1q vdd vss ca_out_inv1 wf=0.828

@@ -1,72 +1,8 @@
 # run from an empty folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc integrator_core.tcl
 
-# current amplifier, as in current_amp.spice with the output copies of integrator_core.spice
-# side: both, i or q. nets: d g s b for a transistor, the two ends and the body for a resistor,
-# top and bottom plate for a capacitor. Rows count up from the core bus, and each row is filled
-# from the axis outward, so the matched devices come first.
-set amplifier {
-    {xn0    both nfet_01v8_lvt    1       0.5     2  0 {in gn vss vss}}
-    {o6_xn  i    nfet_01v8_lvt    5.64    0.5    12  0 {b6 gn vss vss}}
-    {o6_xn  q    nfet_01v8_lvt    6       0.5    12  0 {nx gn vss vss}}
-    {o6_xna i    nfet_01v8_lvt    5.64    0.75   12  0 {a6 a6 vss vss}}
-    {o6_xnb i    nfet_01v8_lvt    5.64    0.75   12  0 {nx a6 vss vss}}
-    {od_xn  both nfet_01v8_lvt    0.42    0.505   1  0 {n1 gn vss vss}}
-    {o1_xn  both nfet_01v8_lvt    1       0.5     2  0 {b1 gn vss vss}}
-    {o1_xna both nfet_01v8_lvt    1       0.75    2  0 {a1 a1 vss vss}}
-    {o1_xnb both nfet_01v8_lvt    1       0.75    2  0 {n2 a1 vss vss}}
-
-    {xp0    both pfet_01v8_lvt    2.4     0.5     2  1 {in gp vdd vdd}}
-    {o6_xp  i    pfet_01v8_lvt    13.536  0.5    12  1 {a6 gp vdd vdd}}
-    {o6_xp  q    pfet_01v8_lvt    14.4    0.5    12  1 {nx gp vdd vdd}}
-    {o6_xpa i    pfet_01v8_lvt    13.536  0.75   12  1 {b6 b6 vdd vdd}}
-    {o6_xpb i    pfet_01v8_lvt    13.536  0.75   12  1 {nx b6 vdd vdd}}
-    {od_xp  both pfet_01v8_lvt    0.9936  0.5     1  1 {n1 gp vdd vdd}}
-    {o1_xp  both pfet_01v8_lvt    2.4     0.5     2  1 {a1 gp vdd vdd}}
-    {o1_xpa both pfet_01v8_lvt    2.4     0.75    2  1 {b1 b1 vdd vdd}}
-    {o1_xpb both pfet_01v8_lvt    2.4     0.75    2  1 {n2 b1 vdd vdd}}
-
-    {xcg    both pfet_01v8_lvt    24      0.5     6  2 {gn c5 in in}}
-    {xp5    both pfet_01v8_lvt    8       0.5     2  2 {c5d c5d ref ref}}
-    {xcp    both pfet_01v8_lvt    9.6     0.5     4  2 {gn vbp gp vdd}}
-    {xpl    both pfet_01v8_lvt    32      2       4  2 {gp pbias spl vdd}}
-    {xd1    both pfet_01v8_lvt    4.8     0.5     2  2 {vbpm vbpm vdd vdd}}
-    {xd2    both pfet_01v8_lvt    4.8     0.5     2  2 {vbp vbp vbpm vdd}}
-    {xp13   both pfet_01v8_lvt    48      2       6  2 {in pbias sp13 vdd}}
-    {xpb    both pfet_01v8_lvt    16      2       2  2 {ibias ibias spb vdd}}
-    {xpn    both pfet_01v8_lvt    16      2       2  2 {nbiasd pbias spn vdd}}
-    {xpvn   both pfet_01v8_lvt    16      2       2  2 {vbn pbias spvn vdd}}
-
-    {xcn    both nfet_01v8_lvt    4       0.5     2  3 {gp vbn gn vss}}
-    {xnl    both nfet_01v8        20      2       5  3 {gn nbias snl vss}}
-    {xdn1   both nfet_01v8_lvt    2       0.5     1  3 {vbnm vbnm vss vss}}
-    {xdn2   both nfet_01v8_lvt    2       0.5     1  3 {vbn vbn vbnm vss}}
-    {xnb    both nfet_01v8        4       2       1  3 {nbiasd nbiasd snb vss}}
-    {xn5    both nfet_01v8        4       2       1  3 {c5d nbias sn5 vss}}
-    {xnvp   both nfet_01v8        4       2       1  3 {vbp nbias snvp vss}}
-
-    {xrp    both res_high_po      0.35    215     1  4 {ibias pbias vss}}
-    {xrn    both res_high_po      0.35    215     1  4 {nbiasd nbias vss}}
-    {xrc5   both res_high_po      0.35    215     1  4 {c5d c5 vss}}
-    {xrp13  both res_high_po      0.35    25.11   1  4 {sp13 vdd vss}}
-    {xrpl   both res_high_po      0.35    37.66   1  4 {spl vdd vss}}
-    {xrnl   both res_high_po      0.35    21.52   1  4 {snl vss vss}}
-
-    {xrpb   both res_high_po      0.35    75.32   1  5 {spb vdd vss}}
-    {xrpn   both res_high_po      0.35    75.32   1  5 {spn vdd vss}}
-    {xrnb   both res_high_po      0.35    107.6   1  5 {snb vss vss}}
-    {xrn5   both res_high_po      0.35    107.6   1  5 {sn5 vss vss}}
-    {xrnvp  both res_high_po      0.35    107.6   1  5 {snvp vss vss}}
-    {xrpvn  both res_high_po      0.35    75.32   1  5 {spvn vdd vss}}
-
-    {xcc5   both cap_mim_m3_1     22      22      1  6 {c5 ref}}
-    {xcfp   both nfet_01v8_lvt    30      20      1  6 {vss pbias vss vss}}
-    {xcfn   both pfet_01v8_lvt    30      20      1  6 {vdd nbias vdd vdd}}
-}
-
-# nets of each side outside the amplifier
-set outer(i) {in x1i ref vcm ibias ib_i n1 n1i n2 n2i nx n1q vdd vdd vss vss}
-set outer(q) {in x1q ref vcm ibias ib_q n1 n1q n2 n2q nx n1i vdd vdd vss vss}
+# amplifier table: its rows, the nets kept apart and every device, from the schematics
+source devices.tcl
 
 # capacitor array, one letter a unit, top row first. Upper case is the i node and lower case
 # the q node: F fixed, A B C bits 0 1 2, D a dummy on vss. Columns 0 and 9 are dummies
@@ -95,13 +31,17 @@ proc ongrid {value} {
     return [expr {round($value / $::grid_step) * $::grid_step}]
 }
 
-# local frame of one amplifier: x counts outward from the axis
+# frame of one device: a mirrored device is drawn at -x and flipped
 set mirror 1
 proc gx {x} {
     return [ongrid [expr {$::mirror * $x}]]
 }
 
+# the planner runs the drawing procedures dry to learn where the pins fall
+set dry 0
+
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     set xa [gx $x1]
     set xb [gx $x2]
     box [expr {min($xa, $xb)}] [ongrid [expr {min($y1, $y2)}]] [expr {max($xa, $xb)}] [ongrid [expr {max($y1, $y2)}]]
@@ -148,6 +88,7 @@ proc via {kind x y} {
 # one device from the kit's generator, its origin at (x, y)
 set generated [dict create]
 proc place {type parameters x y} {
+    if {$::dry} return
     if {![dict exists $::generated $type $parameters]} {
         box 0 0 0 0
         set instance [magic::gencell_create $type sky130 $parameters]
@@ -174,17 +115,27 @@ proc outline {model w l nf} {
         # a snake of an even number of segments ends at the bottom on both sides.
         # Magic extracts nx l + 0.13 (nx - 1) - 4.16 along its centre line. A segment length
         # off the 10 nm grid extracts 87.5 nm longer a segment, so lengths are rounded to 10 nm.
+        # A very long resistor takes segments up to 40 um, as tall as the capacitors beside it.
+        set longest [expr {$l > 300 ? 40.0 : 12.0}]
         for {set segments 2} {1} {incr segments 2} {
             set part [expr {round(($l + 4.16 - 0.13 * ($segments - 1)) / $segments * 100) / 100.0}]
-            if {$part <= 12.0} break
+            if {$part <= $longest} break
         }
         return [dict create kind res segments $segments part $part \
                     half_width [expr {$segments * 0.83 / 2 + 0.325}] half_height [expr {$part / 2 + 0.565}]]
     }
-    return [dict create kind mim half_width [expr {$w / 2 + 0.93}] half_height [expr {$l / 2 + 0.2}]]
+    # the kit's rules allow no capm over 40 um both ways, so a larger plate is drawn as
+    # strips side by side, which LVS adds up as parallel devices
+    set pieces [expr {$w > 40 && $l > 40 ? int(ceil($w / 40.0)) : 1}]
+    set strip [ongrid [expr {$w / $pieces}]]
+    set pitch [expr {$strip + 1.86 + 1.4}]
+    return [dict create kind mim pieces $pieces strip $strip pitch $pitch \
+                half_width [expr {$pieces * $pitch / 2 - 0.7}] half_height [expr {$l / 2 + 1.0}]]
 }
 
-# draw one device centred at (x, y) and return its pins as {net x y layer}
+# draw one device centred at (x, y) in its own frame and return its pins as {net x y layer},
+# x on the core's axis. A list of drains is taken strip by strip, so one device can hold
+# a mirror's diode and output fingers.
 proc device {model w l nf nets x y} {
     set shape [outline $model $w $l $nf]
     set hw [dict get $shape half_width]
@@ -192,7 +143,7 @@ proc device {model w l nf nets x y} {
     set pins {}
     switch [dict get $shape kind] {
         mos {
-            lassign $nets drain gate source body
+            lassign $nets drains gate source body
             set finger [dict get $shape finger]
             set pitch [dict get $shape pitch]
             place sky130_fd_pr__$model [list w $finger l $l nf $nf viagt 100] $x $y
@@ -202,7 +153,8 @@ proc device {model w l nf nets x y} {
                 set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
                 set sy [expr {$y + $finger / 2 - 0.2}]
                 via via1 $sx $sy
-                lappend pins [list [expr {$k % 2 ? $drain : $source}] $sx $sy m2]
+                set net [expr {$k % 2 ? [lindex $drains [expr {($k / 2) % [llength $drains]}]] : $source}]
+                lappend pins [list $net [gx $sx] $sy m2]
             }
 
             # gate contacts joined above and below the fingers, led out beside the device
@@ -215,13 +167,13 @@ proc device {model w l nf nets x y} {
             set top [expr {$y + [dict get $shape pad]}]
             rect m1 [expr {$left - 0.13}] [expr {$y - [dict get $shape pad]}] [expr {$left + 0.13}] $top
             via via1 $left $top
-            lappend pins [list $gate $left $top m2]
+            lappend pins [list $gate [gx $left] $top m2]
 
             # body from the guard ring's top side
             set bx [expr {$x + $hw + 0.55}]
             rect m1 [expr {$x + $hw - 0.5}] [expr {$y + $hh - 0.115}] [expr {$bx + 0.13}] [expr {$y + $hh + 0.115}]
             via via1 $bx [expr {$y + $hh}]
-            lappend pins [list $body $bx [expr {$y + $hh}] m2]
+            lappend pins [list $body [gx $bx] [expr {$y + $hh}] m2]
         }
         res {
             lassign $nets first second body
@@ -234,56 +186,31 @@ proc device {model w l nf nets x y} {
                 via mcon $tx $ty
                 via via1 $tx [expr {$ty + 0.6}]
                 square m1 $tx [expr {$ty + 0.3}] 0.145 0.3
-                lappend pins [list $net $tx [expr {$ty + 0.6}] m2]
+                lappend pins [list $net [gx $tx] [expr {$ty + 0.6}] m2]
             }
             set bx [expr {$x + $hw + 0.55}]
             rect m1 [expr {$x + $hw - 0.5}] [expr {$y + $hh - 0.115}] [expr {$bx + 0.13}] [expr {$y + $hh + 0.115}]
             via via1 $bx [expr {$y + $hh}]
-            lappend pins [list $body $bx [expr {$y + $hh}] m2]
+            lappend pins [list $body [gx $bx] [expr {$y + $hh}] m2]
         }
         mim {
             lassign $nets top bottom
-            place sky130_fd_pr__cap_mim_m3_1 [list w $w l $l ccov 15] $x $y
-            lappend ::keep_out [list [expr {$x - $hw}] [expr {$x + $hw}] [expr {$y - $hh}]]
-            set px [expr {$x - 0.73}]
-            set py [expr {$y + $l / 2 - 0.7}]
-            lappend pins [list $top $px $py m4]
-            set sx [expr {$x + $hw - 0.26}]
-            lappend pins [list $bottom $sx [expr {$y + $l / 2}] m4]
+            set pieces [dict get $shape pieces]
+            set strip [dict get $shape strip]
+            set pitch [dict get $shape pitch]
+            for {set k 0} {$k < $pieces} {incr k} {
+                set cx [expr {$x + ($k - ($pieces - 1) / 2.0) * $pitch}]
+                # a narrow top contact, since Magic counts metal4 over the plate as wiring
+                place sky130_fd_pr__cap_mim_m3_1 [list w $strip l $l wmax $strip lmax $l ccov 3] $cx $y
+                set px [expr {$cx - 0.73}]
+                set py [expr {$y + $l / 2 - 0.7}]
+                lappend pins [list $top [gx $px] $py m4]
+                set sx [expr {$cx + $strip / 2 + 0.93 - 0.26}]
+                lappend pins [list $bottom [gx $sx] [expr {$y + $l / 2}] m4]
+            }
         }
     }
     return $pins
-}
-
-# track order of a band: the x node and the gate lines never lie side by side, since a few
-# femtofarads between them change the amplifier's loop; a supply or an empty track parts them
-proc band_order {pins} {
-    set sensitive {}
-    set others {}
-    foreach pin $pins {
-        set net [lindex $pin 0]
-        if {$net in $sensitive || $net in $others} continue
-        if {[regexp {^(x1|gp1|gn1)[iq]$|^[ab]6_[iq]$} $net]} {
-            lappend sensitive $net
-        } elseif {$net in {vdd vss}} {
-            set others [linsert $others 0 $net]
-        } else {
-            lappend others $net
-        }
-    }
-    set order {}
-    foreach net $sensitive {
-        if {[llength $order]} {
-            if {[llength $others]} {
-                set others [lassign $others spacer]
-                lappend order $spacer
-            } else {
-                lappend order {}
-            }
-        }
-        lappend order $net
-    }
-    return [concat $order $others]
 }
 
 # lead every pin straight up to its net's track. Returns {net {y xmin xmax}}.
@@ -325,145 +252,266 @@ proc track {layer y low high} {
     rect $layer [expr {$low - 0.25}] [expr {$y - 0.2}] [expr {$high + 0.25}] [expr {$y + 0.2}]
 }
 
-# amplifier rows: slots are shared by both sides, so a device of one side only leaves its slot
-# empty on the other and the two amplifiers stay mirror images
-proc amplifier_plan {} {
-    set slot [dict create]
-    set order [dict create]
-    set height [dict create]
+# footprint of one device in its row: slot width and row height
+proc footprint {model w l nf} {
+    set shape [outline $model $w $l $nf]
+    set width [expr {2 * [dict get $shape half_width] + ([dict get $shape kind] eq "mim" ? 0.6 : 1.6)}]
+    return [list $width [expr {2 * [dict get $shape half_height] + 1.0}]]
+}
+
+# x of every amplifier device. A centre row runs left to right across the axis in its table
+# order, a sides row fills each side outward from a channel on the axis with the two sides'
+# devices in mirrored slots, and an aligned row puts each device over the device it is named
+# after.
+proc amplifier_places {} {
+    set x [dict create]
+    set members [dict create]
     foreach entry $::amplifier {
-        lassign $entry name side model w l nf row nets
-        set shape [outline $model $w $l $nf]
-        set width [expr {2 * [dict get $shape half_width] + ([dict get $shape kind] eq "mim" ? 0.6 : 1.6)}]
-        set tall [expr {2 * [dict get $shape half_height] + 1.0}]
-        if {[dict exists $slot $name]} {
-            set width [expr {max($width, [lindex [dict get $slot $name] 1])}]
-        } else {
-            dict lappend order $row $name
-        }
-        dict set slot $name [list $row $width]
-        if {![dict exists $height $row] || [dict get $height $row] < $tall} {
-            dict set height $row $tall
-        }
+        dict lappend members [lindex $entry 6] $entry
     }
-    set centre [dict create]
-    set widest 0
-    dict for {row names} $order {
-        set x 2.0
-        foreach name $names {
-            set width [lindex [dict get $slot $name] 1]
-            dict set centre $name [expr {$x + $width / 2}]
-            set x [expr {$x + $width + 0.4}]
-        }
-        set widest [expr {max($widest, $x)}]
-    }
-    return [dict create order $order height $height centre $centre widest $widest]
-}
-
-proc net_name {side net} {
-    array set outer $::outer($side)
-    if {[info exists outer($net)]} {return $outer($net)}
-    return ${net}_$side
-}
-
-proc rows_of {side} {
-    set rows [dict create]
-    foreach entry $::amplifier {
-        lassign $entry name which model w l nf row nets
-        if {$which ne "both" && $which ne $side} continue
-        set named {}
-        foreach net $nets {lappend named [net_name $side $net]}
-        dict lappend rows $row [list $name $model $w $l $nf $named]
-    }
-    return $rows
-}
-
-proc track_count {side row} {
-    set pins {}
-    foreach device [dict get [rows_of $side] $row] {
-        foreach net [lindex $device 5] {lappend pins [list $net]}
-    }
-    return [llength [band_order $pins]]
-}
-
-# draw one amplifier on its side of the axis and lead its outer nets to the core bus
-proc amplifier {side base bus} {
-    set ::mirror [expr {$side eq "i" ? -1 : 1}]
-    set ::keep_out {}
-    set plan [amplifier_plan]
-    set rows [rows_of $side]
-    set tracks {}
-    set y $base
-    foreach row [lsort -integer [dict keys [dict get $plan order]]] {
-        set height [dict get $plan height $row]
-        set pins {}
-        foreach device [dict get $rows $row] {
-            lassign $device name model w l nf nets
-            lappend pins {*}[device $model $w $l $nf $nets [dict get $plan centre $name] [expr {$y + $height / 2}]]
-        }
-        set top [expr {$y + $height}]
-        dict for {net span} [band $pins $top m3 [band_order $pins]] {lappend tracks [list $net {*}$span]}
-        set count [expr {max([track_count i $row], [track_count q $row])}]
-        set y [expr {$top + 1.0 + $count * 0.8}]
-    }
-
-    # a metal4 trunk over the rows joins the tracks of a net, at the middle of its pins so the
-    # tracks stay short, and takes the outer nets down to the bus. Trunks keep clear of the
-    # node risers on the axis and of the capacitors, which are on metal4 too.
-    set trunks {}
-    set pins_of [dict create]
-    foreach entry $tracks {
-        lassign $entry net ty xmin xmax
-        dict lappend pins_of $net $xmin $xmax
-    }
-    dict for {net places} $pins_of {
-        set outside [dict exists $bus $net]
-        if {[llength $places] < 4 && !$outside} continue
-        set low [expr {$outside ? [dict get $bus $net] : 1e9}]
-        set high -1e9
-        foreach entry $tracks {
-            lassign $entry name ty
-            if {$name ne $net} continue
-            set low [expr {min($low, $ty)}]
-            set high [expr {max($high, $ty)}]
-        }
-        set places [lsort -real $places]
-        set want [lindex $places [expr {[llength $places] / 2}]]
-        for {set step 0} {1} {incr step} {
-            set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
-            if {$x < 6.0} continue
-            set free 1
-            foreach other $trunks {
-                if {abs($other - $x) < 0.9} {set free 0}
+    set aligned {}
+    foreach row_mode $::rows {
+        lassign $row_mode row mode channel
+        if {![dict exists $members $row]} continue
+        set entries [dict get $members $row]
+        switch $mode {
+            centre {
+                set entries [lsort -integer -index 7 $entries]
+                set total -0.4
+                foreach entry $entries {
+                    set total [expr {$total + [lindex [footprint {*}[lrange $entry 1 4]] 0] + 0.4}]
+                }
+                set left [expr {-$total / 2}]
+                foreach entry $entries {
+                    set width [lindex [footprint {*}[lrange $entry 1 4]] 0]
+                    dict set x [lindex $entry 0] [expr {$left + $width / 2}]
+                    set left [expr {$left + $width + 0.4}]
+                }
             }
-            foreach keep $::keep_out {
-                lassign $keep left right bottom
-                if {$high > $bottom && $x > $left - 0.7 && $x < $right + 0.7} {set free 0}
+            sides {
+                set slots [dict create]
+                foreach entry $entries {
+                    set order [lindex $entry 7 1]
+                    set width [lindex [footprint {*}[lrange $entry 1 4]] 0]
+                    if {[dict exists $slots $order]} {
+                        set width [expr {max($width, [dict get $slots $order])}]
+                    }
+                    dict set slots $order $width
+                }
+                set centre [dict create]
+                set out $channel
+                foreach order [lsort -integer [dict keys $slots]] {
+                    set width [dict get $slots $order]
+                    dict set centre $order [expr {$out + $width / 2}]
+                    set out [expr {$out + $width + 0.4}]
+                }
+                foreach entry $entries {
+                    lassign [lindex $entry 7] side order
+                    dict set x [lindex $entry 0] [expr {($side eq "i" ? -1 : 1) * [dict get $centre $order]}]
+                }
+            }
+            aligned {
+                lappend aligned {*}$entries
+            }
+        }
+    }
+    foreach entry $aligned {
+        dict set x [lindex $entry 0] [dict get $x [lindex $entry 7]]
+    }
+    return $x
+}
+
+# pack the tracks of one band into levels, several nets to a level where their spans part.
+# A net kept apart (x node, gate line, mirror node) never has another such net on its own
+# level or the next ones over the same stretch.
+proc pack_band {spans} {
+    set kept {}
+    set others {}
+    dict for {net span} $spans {
+        if {$net in $::sensitive} {lappend kept $net} else {lappend others $net}
+    }
+    set placed {}
+    set levels [dict create]
+    foreach net [concat [lsort $kept] [lsort $others]] {
+        lassign [dict get $spans $net] low high
+        set low [expr {$low - 0.25}]
+        set high [expr {max($high, $low + 0.8) + 0.25}]
+        set apart [expr {$net in $::sensitive}]
+        for {set level 0} {1} {incr level} {
+            set free 1
+            foreach other $placed {
+                lassign $other name at from to
+                set both [expr {$apart && $name in $::sensitive}]
+                set gap [expr {$both ? 3.0 : 0.5}]
+                set reach [expr {$both ? 1 : 0}]
+                if {abs($at - $level) <= $reach && $low < $to + $gap && $high > $from - $gap} {
+                    set free 0
+                    break
+                }
             }
             if {$free} break
         }
-        lappend trunks $x
-        foreach entry $tracks {
-            lassign $entry name ty
-            if {$name eq $net} {via via3 $x $ty}
+        lappend placed [list $net $level $low $high]
+        dict set levels $net $level
+    }
+    return $levels
+}
+
+# the amplifiers of both sides as one block of rows above the core bus. Pins lead straight up
+# on metal2 to a metal3 track of their net in the band above their row, and a metal4 trunk
+# joins a net's tracks in several bands and takes the outer nets down to the core bus.
+proc amplifiers {base bus} {
+    set places [amplifier_places]
+    set row_names {}
+    foreach row_mode $::rows {lappend row_names [lindex $row_mode 0]}
+
+    # rows, their heights and the pins of a dry run
+    set height [dict create]
+    set row_pins [dict create]
+    set keep_out {}
+    set edge 0
+    foreach entry $::amplifier {
+        lassign $entry name model w l nf nets row
+        set index [lsearch -exact $row_names $row]
+        lassign [footprint $model $w $l $nf] width tall
+        if {![dict exists $height $index] || [dict get $height $index] < $tall} {
+            dict set height $index $tall
         }
-        if {$outside} {
-            via via3 $x $low
-            bus_reach $net [gx $x]
+        set x [dict get $places $name]
+        set edge [expr {max($edge, abs($x) + $width / 2)}]
+        if {[string match cap_mim* $model]} {
+            lappend keep_out [list [expr {$x - $width / 2}] [expr {$x + $width / 2}] $index]
         }
-        rect m4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+        set ::dry 1
+        set ::mirror [expr {$x < 0 ? -1 : 1}]
+        foreach pin [device $model $w $l $nf $nets [expr {abs($x)}] 0] {
+            dict lappend row_pins $index [lindex $pin 0] [lindex $pin 1]
+        }
+        set ::dry 0
+        set ::mirror 1
+    }
+    set rows_used [lsort -integer [dict keys $height]]
+
+    # trunks: nets kept apart choose first, each at the middle of its pins
+    set spread [dict create]
+    set bands [dict create]
+    foreach index $rows_used {
+        foreach {net px} [dict get $row_pins $index] {
+            dict lappend spread $net $px
+            if {![dict exists $bands $net] || [lsearch -exact [dict get $bands $net] $index] < 0} {
+                dict lappend bands $net $index
+            }
+        }
+    }
+    set trunk [dict create]
+    set chosen {}
+    set nets [dict keys $spread]
+    set order [concat [lsort [lmap net $nets {expr {$net in $::sensitive ? $net : [continue]}}]] \
+                      [lsort [lmap net $nets {expr {$net in $::sensitive ? [continue] : $net}}]]]
+    foreach net $order {
+        set outside [dict exists $bus $net]
+        set used [dict get $bands $net]
+        if {[llength $used] < 2 && !$outside} continue
+        set low [expr {$outside ? -1 : [tcl::mathfunc::min {*}$used]}]
+        set high [tcl::mathfunc::max {*}$used]
+        set xs [lsort -real [dict get $spread $net]]
+        set want [lindex $xs [expr {[llength $xs] / 2}]]
+        for {set step 0} {1} {incr step} {
+            set x [ongrid [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
+            set free 1
+            foreach other $chosen {
+                lassign $other name at
+                set gap [expr {$net in $::sensitive && $name in $::sensitive ? 2.5 : 0.9}]
+                if {abs($at - $x) < $gap} {set free 0; break}
+            }
+            foreach keep $keep_out {
+                lassign $keep left right index
+                if {$index >= $low && $index <= $high && $x > $left - 0.7 && $x < $right + 0.7} {set free 0}
+            }
+            if {$free} break
+        }
+        lappend chosen [list $net $x]
         dict set trunk $net $x
     }
-    foreach entry $tracks {
-        lassign $entry net ty xmin xmax
-        if {[info exists trunk] && [dict exists $trunk $net]} {
-            set xmin [expr {min($xmin, [dict get $trunk $net])}]
-            set xmax [expr {max($xmax, [dict get $trunk $net])}]
+
+    # levels of each band, with every track reaching its trunk
+    set levels [dict create]
+    set y $base
+    set row_base [dict create]
+    foreach index $rows_used {
+        set spans [dict create]
+        foreach {net px} [dict get $row_pins $index] {
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+            } else {
+                set low $px
+                set high $px
+                if {[dict exists $trunk $net]} {
+                    set low [dict get $trunk $net]
+                    set high $low
+                }
+            }
+            dict set spans $net [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
         }
-        track m3 $ty $xmin $xmax
+        set packed [pack_band $spans]
+        set count [expr {[tcl::mathfunc::max {*}[dict values $packed]] + 1}]
+        dict set row_base $index $y
+        set top [expr {$y + [dict get $height $index]}]
+        dict for {net level} $packed {
+            lassign [dict get $spans $net] low high
+            dict set levels $index $net [list [expr {$top + 0.7 + $level * 0.8}] $low $high]
+        }
+        set y [expr {$top + 1.0 + $count * 0.8}]
     }
-    set ::mirror 1
-    return [dict get $plan widest]
+
+    # devices and their leads
+    foreach entry $::amplifier {
+        lassign $entry name model w l nf nets row
+        set index [lsearch -exact $row_names $row]
+        set x [dict get $places $name]
+        set ::mirror [expr {$x < 0 ? -1 : 1}]
+        set centre [expr {[dict get $row_base $index] + [dict get $height $index] / 2}]
+        set pins [device $model $w $l $nf $nets [expr {abs($x)}] $centre]
+        set ::mirror 1
+        foreach pin $pins {
+            lassign $pin net px py stub
+            set ty [lindex [dict get $levels $index $net] 0]
+            if {$stub eq "m2"} {
+                rect m2 [expr {$px - 0.13}] [expr {$py - 0.18}] [expr {$px + 0.13}] $ty
+                via via2 $px $ty
+            } else {
+                rect m4 [expr {$px - 0.24}] $py [expr {$px + 0.24}] $ty
+                via via3 $px $ty
+            }
+        }
+    }
+
+    # tracks and trunks
+    dict for {index nets} $levels {
+        dict for {net span} $nets {
+            track m3 {*}$span
+            if {[info exists ::env(TRACE)]} {puts "track $index $net $span"}
+        }
+    }
+    dict for {net x} $trunk {
+        set ys {}
+        dict for {index nets} $levels {
+            if {[dict exists $nets $net]} {
+                set ty [lindex [dict get $nets $net] 0]
+                lappend ys $ty
+                via via3 $x $ty
+            }
+        }
+        if {[dict exists $bus $net]} {
+            set ty [dict get $bus $net]
+            lappend ys $ty
+            via via3 $x $ty
+            bus_reach $net $x
+        }
+        rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {[info exists ::env(TRACE)]} {puts "trunk $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]"}
+    }
+    return $edge
 }
 
 # core bus: one m3 track a net across the core, drawn once every via on it is known
@@ -522,8 +570,8 @@ if {[catch {
     units microns
     snap internal
 
-    # floorplan, bottom to top: trim switches, switch bus, capacitor array, node buses,
-    # resistor array, core bus, amplifiers
+    # floorplan, bottom to top: trim switches, switch bus, capacitor array, capacitor node
+    # buses, resistor array and lead resistors, core bus, amplifiers
     set row_pitch [expr {2 * ($unit / 2 + 0.2) + 1.4}]
     set columns [string length [lindex $array 0]]
     set array_rows [llength $array]
@@ -542,11 +590,7 @@ if {[catch {
     }
     set amplifier_base [expr {$core_bus + 1.0 + [llength $bus_nets] * 0.8 + 0.5}]
 
-    # amplifiers
-    set outer_edge 0
-    foreach side {i q} {
-        set outer_edge [expr {max($outer_edge, [amplifier $side $amplifier_base $bus])}]
-    }
+    set outer_edge [amplifiers $amplifier_base $bus]
 
     # resistor array, one generator call with its segments wired in series
     place sky130_fd_pr__res_high_po_2p85 [list l $segment_length nx [llength $segments] viagt 100] 0 $resistor_y
@@ -641,15 +685,38 @@ if {[catch {
     lassign [dict get $edges i] low high
     rect m5 [expr {$low - 0.8}] [expr {$n1i_bus - 0.8}] [expr {$high + 0.8}] [expr {$n1i_bus + 0.8}]
 
-    # node risers over the resistor array to the core bus
-    set riser 4.0
-    rect m5 [expr {-$riser - 0.8}] [expr {$n1i_bus - 0.8}] [expr {-$riser + 0.8}] [expr {[dict get $bus n1i] + 0.8}]
-    via via4 [expr {-$riser}] [dict get $bus n1i]
-    via via3 [expr {-$riser}] [dict get $bus n1i]
-    bus_reach n1i [expr {-$riser}]
-    rect m4 [expr {$riser - 0.5}] [expr {$n1q_bus - 1.0}] [expr {$riser + 0.5}] [expr {[dict get $bus n1q] + 0.2}]
-    via via3 $riser [dict get $bus n1q]
-    bus_reach n1q $riser
+    # lead resistors beside the resistor array, from each capacitor node up to its integrator node
+    # lead_length comes from devices.tcl
+    set lead_x 36.0
+    set lead_pad [expr {$lead_length / 2 + 1.0}]
+    foreach side {-1 1} node {n1i n1q} {
+        set x [expr {$side * $lead_x}]
+        place sky130_fd_pr__res_high_po_2p85 [list l $lead_length nx 1 viagt 100] $x $resistor_y
+        set foot [expr {$resistor_y - $lead_pad}]
+        set landing [expr {$foot - 1.5}]
+        if {$node eq "n1i"} {
+            rect m5 [expr {$x - 0.8}] [expr {$n1i_bus - 0.8}] [expr {$x + 0.8}] [expr {$landing + 0.8}]
+            via via4 $x $landing
+        } else {
+            rect m4 [expr {$x - 0.5}] [expr {$n1q_bus - 1.0}] [expr {$x + 0.5}] [expr {$landing + 0.2}]
+        }
+        via via3 $x $landing
+        via via2 $x $landing
+        square m3 $x $landing 0.2 0.35
+        rect m2 [expr {$x - 0.13}] [expr {$landing - 0.18}] [expr {$x + 0.13}] [expr {$foot + 0.18}]
+        via via1 $x $foot
+        set head [expr {$resistor_y + $lead_pad}]
+        via via1 $x $head
+        rect m2 [expr {$x - 0.13}] [expr {$head - 0.18}] [expr {$x + 0.13}] [dict get $bus $node]
+        via via2 $x [dict get $bus $node]
+        bus_reach $node $x
+        set ring_x [expr {$x - 1.7}]
+        set ring_y [expr {$resistor_y + $lead_length / 2 + 2.6475}]
+        via via1 $ring_x $ring_y
+        rect m2 [expr {$ring_x - 0.13}] [expr {$ring_y - 0.18}] [expr {$ring_x + 0.13}] [dict get $bus vss]
+        via via2 $ring_x [dict get $bus vss]
+        bus_reach vss $ring_x
+    }
 
     # trim switches under the columns next to the dummies, their bus below the array
     set switch_pins {}

@@ -37,7 +37,7 @@ xc1_i15 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i16 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i17 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=5
 xt1_i c1i vss trim0 trim1 trim2 trim_bank
 nca1_i x1i vcm n1i n2i n1q vcm ca1_i_model
 
@@ -67,7 +67,7 @@ xc1_q15 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q16 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q17 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q18 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
-xrs1_q n1q c1q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+xrs1_q n1q c1q vss sky130_fd_pr__res_high_po w=2.85 l=5
 xt1_q c1q vss trim0 trim1 trim2 trim_bank
 nca1_q x1q vcm n1q n2q n1i vcm ca1_q_model
 

@@ -232,3 +232,15 @@ def test_core_copy_on_another_amplifier_s_cascode_line_fails():
     netlist.lines[index] = netlist.lines[index].replace("vcp1q", "vcp1i")
     with pytest.raises(MeasureError, match="xca1_q_6 of integrator_core sits on gp1q, gn1q, vcp1i, vcn1q"):
         bench.probe_core(netlist)
+
+
+def test_passives_on_gate_lines_belong_to_the_amplifier():
+    netlist = Netlist(
+        ".subckt top a b\n"
+        "xamp a ref ib vdd vss gp gn vcp vcn current_amp\n"
+        "xcomp gn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4\n"
+        "xc a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
+        ".ends\n"
+    )
+    found = bench.passives(netlist, "top")
+    assert list(found) == [(("a", "vss"), "sky130_fd_pr__cap_mim_m3_1", ("l=10", "w=10"))]
