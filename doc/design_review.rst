@@ -233,3 +233,43 @@ The finished first design was reviewed again from its clean-clone run, with IRR 
      - the record misleads
      - Every row of signoff/pending gives figures of the run that it names. The comments on the replica, X-stage and translinear fingers, the copies of the bias diodes and the start-up diode are corrected, and the junction perimeters follow one rule (pd = 2 w + 0.58 um).
      - signoff/pending against values.csv of this run; response at tt unchanged by the junction values (code 3, 2.9794 MHz, 43.03 dB).
+
+Findings on the second design
+-----------------------------
+
+The second design of the CA was reviewed before it was built, with a linear model of the gain table in sets of 40 and DC sweeps of matched units at the slow corner. Its five faults are folded into the second design, and the rows below give what the built circuit shows. The ``ca`` figures are from ``signoff sim -j 1 signoff/cadbiquad.toml ca --corner tt --samples 0``, with ca1 on the core's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 28 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 36
+     - The power estimate left out the drivers of matched lines and the mirror branches of every non-inverting copy; counted by branch the IP drew at least 0.86 mW.
+     - blocks power
+     - No line drivers: the common gate drives gn and gp is coupled to it. ca2 runs its X stage at about 3.5 uA, ca1 and the input CAs at 2 uA, and the input gain's mirrors are 1:2. The ``ca`` bench prints each CA's supply current.
+     - power 0.781 mW at tt on the schematic (attempt 5 of the note on the second current amplifier); supply current at tt 50.5 uA (in_i), 89.5 and 44.8 uA (ca1_i, ca1_q), 125.4 and 65.4 uA (ca2_i, ca2_q).
+   * - 37
+     - A gate-sensing pair big enough for its noise puts its pole at X below the loop's crossing.
+     - blocks linearity or noise
+     - A pfet common gate at X, fed by a degenerated source and sunk on gn by a degenerated sink, so no net bias flows into X and its gm keeps the X pole high. The input CAs carry the source's 1 pF at X and are slowed by 1 pF on gn instead.
+     - ``ca`` at tt: fx/fu 27 (ca1), 12 (ca2), 3.0 (in_i, fu 6.5 MHz, fx 19.5 MHz); phase margin 73.9 to 87.6 degrees. The loop gain at 3 MHz is 7.1 to 7.8, not the 36 to 44 of the target, so the lag stays large.
+   * - 38
+     - The lead cancels the lag at one temperature only if Iq is held.
+     - blocks the band at the slow corners and image rejection
+     - X stage and common gate on the constant-gm bias through replicas; a res_high_po lead in series with each integrating capacitor.
+     - ``ca`` at tt: lead 9.1 degrees on N1 and 5.5 on N2, lag of the copies 6.8 to 8.3 degrees, -2.3 to +2.8 degrees after the lead, against +-0.5. The band and gain rows with the core extracted stand open in signoff/pending.
+   * - 39
+     - Copies run out of headroom on swinging nodes, and the gate lines cross at the cold corner.
+     - blocks linearity and every row at ss_cold
+     - gp and gn are driven separately (gp coupled to gn, its DC from a replica), so no floating control needs the voltage between the lines; X stage and copies of 1 um.
+     - headroom bench at ss_cold and ff_hot: every signal branch keeps a positive margin (doc/headroom.rst). ``ca`` at tt: HD2 of ca2's copies 1.8 to 5.9% at 20 uA with the drains swinging, against 0.3%, so linearity stays open.
+   * - 40
+     - The matching target contradicted the balance rule and let too many sets of 40 fail.
+     - blocks image_rejection_mismatch
+     - Targets of 0.85% on the input gain, 0.75% on ca1's common gain and 0.35% on the +-6's own copy; the gate-line fingers of ca1_i and ca1_q are drawn in common centroid. The X stages and copies are not yet sized for those targets.
+     - image_rejection_mismatch in the sign-off run, open; the 20-sample ``ca`` run for the copy sigmas (benches/ca_sigma.py) was not run.

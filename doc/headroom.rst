@@ -10,13 +10,13 @@ Both tables come from the headroom bench on the cells in this tree, run as ``sig
 Current amplifiers
 ------------------
 
-Every CA branch keeps a positive margin at ss_cold, where the replica sink xn5 is the closest at +0.024 V. At ff_hot the gp line load xpl is 0.019 V short of its Vdsat in in_i and 0.011 V in ca2_i. The X stage then holds gp only 0.331 and 0.340 V below vdd, and the load's source sits lower still by the drop on its degeneration resistor.
+Every signal branch of the CAs keeps a positive margin at both corners. The common-gate input xcg is the closest, with +0.165 V in ca2_i at ss_cold and +0.198 V in in_i at ff_hot. Four bias branches are short of their Vdsat. At ss_cold the replica sink xnr is 0.074 V short, the vcp sink xncp 0.061 V, the vcn source xpcn 0.039 V and the n cascode of ca2_i's +6 (xnc1) 0.042 V; at ff_hot xpcn is 0.031 V short. The replicas set DC levels only, so a short sink moves a bias voltage a little and carries no signal, but it is listed as headroom in signoff/pending.
 
-X sits 18.2 to 20.4 mV above vcm at ss_cold and 10.2 to 11.3 mV below it at ff_hot, alike in the schematic CAs and in the extracted ca1_i and ca1_q. The common-gate device and its replica run at the same current a finger (0.64 and 0.66 uA at ss_cold) but not at the same drain voltage. The replica diode has its own Vgs across it, and the common-gate device its Vdsat and margin. On 0.5 um channels the drain voltage moves Vsg, and the two Vsg differ by the offset of X, 0.624 against 0.606 V at ss_cold and 0.235 against 0.246 V at ff_hot.
+X sits 30.1 to 35.8 mV above vcm at ss_cold and 27.0 to 30.7 mV below it at ff_hot, alike in the schematic CAs and in the extracted ca1_i and ca1_q. The replica xcr runs at twice the density of the common gate xcg to make up for its larger drain voltage, which balances X at tt but not at the two headroom corners. Through the 20 kOhm source the offset of in_i drives 1.5 uA of DC into the input CA at ss_cold, and its X stage then runs 1.07 uA in each p finger against 0.31 uA in each n finger.
 
 Shared blocks
 -------------
 
-Each output of bias_gen sinks 1.36 uA at ss_cold and 2.91 uA at ff_hot, and every branch above follows that spread. The start-up diode xs1 is off while the bias runs. vp sits 297.1 mV below vn at ss_cold, but 39.3 mV above it at ff_hot, where the diode carries 0.42 pA against 1.43 uA in each finger of the beta multiplier's mirror.
+Each output of bias_gen sinks 1.36 uA at ss_cold and 2.91 uA at ff_hot, and every branch above follows that spread. The start-up diode xs1 is off while the bias runs. vp sits 297.1 mV below vn at ss_cold, but 39.3 mV above it at ff_hot, where the diode carries 0.42 pA.
 
-In midrail_ref the amplifier tail keeps +0.078 V at ss_cold and +0.048 V at ff_hot. The level-shift source xps is 0.072 V short at ss_cold and 0.144 V at ff_hot, because its drain sits one follower Vgs and the drop on the output resistor above vcm, while the follower sources the current that the six replicas draw from vcm, 7.91 uA at ss_cold and 17.50 uA at ff_hot. The p side of the follower is nearly off at rest, with 0.06 uA in all its fingers at ss_cold and 1.97 uA at ff_hot against 7.97 and 19.47 uA on the n side. vcm sits 0.4 mV above the bench's mid-rail at ss_cold and 1.4 mV at ff_hot.
+The follower of midrail_ref sources the current that the CAs' replicas draw out of vcm, 4.42 uA at ss_cold and 15.60 uA at ff_hot, and both of its sides conduct, 9.25 uA (n) and 4.83 uA (p) at ss_cold, 28.78 and 13.19 uA at ff_hot, so vcm sinks as well as sources (note on the bias of the midrail follower). vcm sits within 0.1 mV of the bench's mid-rail at both corners.

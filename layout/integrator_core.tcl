@@ -490,7 +490,6 @@ proc amplifiers {base bus} {
     dict for {index nets} $levels {
         dict for {net span} $nets {
             track m3 {*}$span
-            if {[info exists ::env(TRACE)]} {puts "track $index $net $span"}
         }
     }
     dict for {net x} $trunk {
@@ -509,7 +508,6 @@ proc amplifiers {base bus} {
             bus_reach $net $x
         }
         rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        if {[info exists ::env(TRACE)]} {puts "trunk $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]"}
     }
     return $edge
 }

@@ -1,10 +1,10 @@
 # cadbiquad
 
-cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a Bluetooth LE microcontroller, on SKY130 with one 1.7 to 1.9 V supply. It passes a band 1 MHz wide centred on +3 MHz and rejects the image at -3 MHz. It is a current-amplifier complex biquad: each of the I and Q paths is a loop of two integrators, and the two loops are cross-coupled with a gain of 6 so that the poles sit at +3 MHz only. Every integrator is a node with a MIM capacitor and a trim bank, read through a res_high_po resistor into the low-impedance input of a class-AB current amplifier (CA), whose mirrored outputs return scaled copies of the current into the integrator nodes.
+cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a Bluetooth LE microcontroller, on SKY130 with one 1.7 to 1.9 V supply. It passes a band 1 MHz wide centred on +3 MHz and rejects the image at -3 MHz. It is a current-amplifier complex biquad: each of the I and Q paths is a loop of two integrators, and the two loops are cross-coupled with a gain of 6 so that the poles sit at +3 MHz only. Every integrator is a node with a MIM capacitor and a trim bank behind a small lead resistor, read through a res_high_po resistor into the low-impedance input of a class-AB current amplifier (CA), whose mirrored outputs return scaled copies of the current into the integrator nodes. The lead cancels most of the lag of the copies at 3 MHz, which the cross-couplings of 6 would otherwise turn into a loss of damping.
 
 ```
-            in_i --> [in_i  x4] --> N1I --R--> [ca1_i] --> N1I (-0.414), N2I (+1), N1Q (+6)
-            in_q --> [in_q  x4] --> N1Q --R--> [ca1_q] --> N1Q (-0.414), N2Q (+1), N1I (-6)
+            in_i --> [in_i  x5] --> N1I --R--> [ca1_i] --> N1I (-0.414), N2I (+1), N1Q (+6)
+            in_q --> [in_q  x5] --> N1Q --R--> [ca1_q] --> N1Q (-0.414), N2Q (+1), N1I (-6)
                                     N2I --R--> [ca2_i] --> N2I (+1), N1I (-1), N2Q (+6), out_i (+0.25)
                                     N2Q --R--> [ca2_q] --> N2Q (+1), N1Q (-1), N2I (-6), out_q (+0.25)
 
@@ -14,29 +14,29 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 0d07f1e. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 71869cc. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 43.0 dB | 32.8 dB | ss_cold | open |
-| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.468 MHz | 0.206 MHz | ss_hot | open |
-| gain at 3 MHz (the project's own row) | -1 to +1 dB | +5.45 dB | +9.04 dB | ss_hot | open |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 17.5 dB | sample 19 | open |
-| image rejection at typical (stretch) | at least 40 dB | 43.0 dB | | tt only | met |
-| centre frequency after trim | 2.79 to 3.21 MHz | 2.979 MHz | 2.874 MHz | ss_cold | met |
-| attenuation at +5 MHz | at least 20 dB | 31.7 dB | 25.8 dB | ff_hot | met |
-| attenuation at +6 MHz (stretch) | at least 30 dB | 38.4 dB | 32.7 dB | ff_hot | met |
-| largest trim step | at most 12% | 11.44% | 11.87% | ff_hot | met |
-| trim cover of 3 MHz | at least 0% | 28.7% | 0.60% | ss_hot | met |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 5.48 nA | 6.50 nA | ff_hot | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | 0.349 uA | 0.079 uA | ss_cold | open |
-| supply power, idle | at most 0.8 mW | 0.717 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 38.9 dB | 33.1 dB | ss_cold | open |
-| phase margin of every CA loop | at least 55 deg | 74.2 deg | 67.7 deg | ff_cold | met |
+| image rejection at 3 MHz | at least 35 dB | 32.5 dB | 28.1 dB | ss_cold | open |
+| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.820 MHz | 0.428 MHz | ss_hot | open |
+| gain at 3 MHz (the project's own row) | -1 to +1 dB | +0.42 dB | +3.64 dB | ss_hot | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 18.8 dB | sample 13 | open |
+| image rejection at typical (stretch) | at least 40 dB | 32.5 dB | | tt only | missed |
+| centre frequency after trim | 2.79 to 3.21 MHz | 3.079 MHz | 2.822 MHz | ss_cold | met |
+| attenuation at +5 MHz | at least 20 dB | 24.3 dB | 20.5 dB | ff_cold | met |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 31.6 dB | 27.4 dB | ff_cold | missed |
+| largest trim step | at most 12% | 13.91% | 15.15% | ss_cold | open |
+| trim cover of 3 MHz | at least 0% | 30.8% | -1.35% | ss_hot | open |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 7.90 nA | 10.74 nA | ss_cold | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | 0.819 uA | 0.512 uA | ss_hot | open |
+| supply power, idle | at most 0.8 mW | 0.781 mW | | tt only | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 40.3 dB | 36.4 dB | ss_hot | met |
+| phase margin of every CA loop | at least 55 deg | 73.9 deg | 68.8 deg | ff_hot | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
-| model against transistors, centre frequency | at most 3% | 1.07% | | tt only | met |
+| model against transistors, centre frequency | at most 3% | 0.68% | | tt only | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and core_phase_margin of at least 81.2 degrees at every corner. The filter is not yet H(s): its band is 0.47 MHz at tt and 0.21 MHz at the slow corners, with +5.5 to +9.0 dB at 3 MHz, because the lag of the current amplifiers' copies, multiplied by the +-6 cross-couplings, removes damping from every node. That sets the image rejection and the separation at the slow corners, and the lag falls as the signal grows, so the output per uA of input drops by 3.3 to 8.7 dB from 0.5 to 5 uA and THD reaches 1% well below 1 uA. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 74.7 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.43 to 1.05 MHz, met the separation row at every corner and raised the 1% THD point from 0.08 to 0.51 uA at worst, at 0.781 mW. Its loop gain at 3 MHz is only 7 to 8, so the copies lag 7 to 8 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.8 degrees, which sets the image rejection. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 
@@ -58,13 +58,13 @@ No signal current may return through vcm. The source and the load of the filter 
 
 | cell | content |
 |---|---|
-| current_amp | common-gate pfet_01v8_lvt input held at ref by a replica, floating class-AB control of the X stage, gate lines gp and gn for the output copies, degenerated and low-passed bias mirrors |
-| ca_out_invN, ca_out_ninvN | output copies of N units on the gate lines, inverting directly and non-inverting through one more mirror, written finger by finger by cells/output_copies.py |
+| current_amp | class-AB X stage of 1 um devices, a pfet_01v8_lvt common gate from X to gn held at ref by a replica, gp coupled to gn by a MIM capacitor with its DC from a replica, cascode biases for the non-inverting copies, degenerated bias mirrors; parameters iq (quiescent current, uA) and cac (coupling, pF) |
+| ca_out_invN, ca_out_ninvN | output copies of N units (N/2 times the X stage) on the gate lines, inverting directly and non-inverting through cascodes and one more short mirror, written finger by finger by cells/output_copies.py |
 | bias_gen | beta multiplier (k = 4) with a res_high_po resistor and an lvt diode start-up, seven 2 uA sinks |
 | midrail_ref | res_high_po divider, MOS-capacitor filter, error amplifier around a class-AB follower, 4 kOhm and 40 pF output filter |
 | trim_bank | 2, 4 and 8 units of 0.539 pF cap_mim_m3_1, each bit switched to vss by an NMOS |
-| integrator_core | ca1_i and ca1_q with their R, C and trim banks, drawn by layout/integrator_core.tcl (doc/notes/integrator-core-layout.md) |
-| complex_biquad | the whole IP with estimated wire loads outside the drawn core |
+| integrator_core | ca1_i and ca1_q with their R, lead, C and trim banks, drawn by layout/integrator_core.tcl from a device table that layout/devices.py writes from the schematics, the gate-line fingers of I and Q in common centroid (doc/notes/integrator-core-layout.md) |
+| complex_biquad | the whole IP with estimated wire loads outside the drawn core, and 1 pF on the gn line of each input CA |
 
 The operating point of every branch at ss_cold and ff_hot is in doc/headroom.rst.
 
@@ -78,8 +78,9 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 |---|---|
 | single 1.8 V supply with a mid-rail vcm from midrail_ref | one supply in the microcontroller |
 | R = 24.95 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.69 pF MIM plus trim and parasitics, 18 units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
-| input gain of 4 | divides the noise of every later CA and R by 4 at the input |
-| class-AB CAs with a common-gate input and a replica | swing of many times the quiescent current with 2.5 uA per output unit |
+| input gain of 5 | divides the noise of every later CA and R at the input, and makes up the share of the input current that the source's 20 kOhm and 1 pF take at 3 MHz from the slowed input CA |
+| class-AB CAs with a common-gate input, gp coupled to gn and set by a replica at DC | swing of many times the quiescent current; the two gate lines need no floating control, which a 1.7 V supply at -40 C leaves no room for (doc/notes/second-current-amplifier.md) |
+| a lead resistor in series with every integrating capacitor | cancels the common lag of the copies at 3 MHz; Rs/R is fixed, so the lead angle is fixed after the trim |
 | 3-bit trim of the integrating capacitors | the centre frequency spreads by about 1.9 over process, temperature and the transistors' own shift |
 | constant-gm bias from the same poly as R | the CA bandwidth, and the lag that it adds, track 1/(R C) |
 

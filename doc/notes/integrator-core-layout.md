@@ -1,6 +1,6 @@
 # Layout of the integrator core
 
-The first integrator pair (ca1_i and ca1_q with their resistors, integrating capacitors and trim banks) is drawn by `layout/integrator_core.tcl` from the kit's device generators alone. `make layout` runs it in Magic in an empty build/layout folder and writes build/layout/integrator_core.gds, and `signoff run signoff/integrator_core.toml` signs it off as a drawn block of kind analog. The core is mirror-symmetric about a vertical axis, with the I half on the left.
+The first integrator pair (ca1_i and ca1_q with their resistors, lead resistors, integrating capacitors and trim banks) is drawn by `layout/integrator_core.tcl` from the kit's device generators alone. `make layout` runs it in Magic in an empty build/layout folder and writes build/layout/integrator_core.gds, and `signoff run signoff/integrator_core.toml` signs it off as a drawn block of kind analog. The core is mirror-symmetric about a vertical axis, with the I half on the left.
 
 ![integrator core](../integrator_core_layout.png)
 
@@ -15,11 +15,11 @@ From the bottom up:
 | trim switches | the six NMOS switches, each under a capacitor column, with their bus of metal4 tracks above them | 18 um high |
 | capacitor array | 10 columns of 8 units, the outer columns dummies | 230 by 143 um |
 | node buses | n1q on metal4 and n1i on metal5, joining the metal5 tracks over the columns | 7 um |
-| resistor array | both R in one generator call of 16 segments | 54 by 31 um |
+| resistor array | both R in one generator call of 16 segments, with the two lead resistors beside it | 54 by 31 um |
 | core bus | one metal3 track for each net that leaves a block, and the port labels | 10 um |
-| amplifiers | ca1_i and ca1_q, mirror images, seven rows each | the rest of the height |
+| amplifiers | ca1_i and ca1_q in one block of rows, their gate-line fingers interleaved about the axis | the rest of the height |
 
-The whole core is 235 by 363 um, 0.085 mm2 (`signoff run signoff/integrator_core.toml`, figure integrator_core.area_um2). The dummy columns and the gaps that the MIM spacing rules ask for (1.2 um from a bottom plate to any other metal3) make it larger than the 0.06 mm2 of the plan.
+The whole core is 91236 um2 (`signoff run signoff/integrator_core.toml`, figure integrator_core.area_um2, commit 71869cc). The dummy columns and the gaps that the MIM spacing rules ask for (1.2 um from a bottom plate to any other metal3) make it larger than the 0.06 mm2 of the plan.
 
 ## Capacitors
 
@@ -63,68 +63,44 @@ The figures come from `ngspice -b layout/values.sp` with the resistor parameter 
 
 ## Amplifiers
 
-The amplifier is drawn by one procedure from the table at the top of the script, typed from cells/current_amp.spice and the output copies of cells/integrator_core.spice. The schematic lists every finger as its own device, and the table gives each device's total width and its finger count, which LVS merges. Each entry names a device, the side it belongs to, its kit model, w, l, nf, its row and its nets. A change of current_amp.spice is a change of that table.
+The amplifier rows are drawn from a device table that layout/devices.py writes into build/layout/devices.tcl from cells/current_amp.spice and cells/integrator_core.spice, with the parameters of each instance evaluated, so the layout follows the schematic without a typed table. `make layout` runs it before Magic. The lead resistors take their length from xrs1_i and xrs1_q in the same way.
 
 | row | devices |
 |---|---|
-| 0 | X stage nfet, +-6, damping and +1 output nfets |
-| 1 | X stage pfet and the same outputs' pfets |
-| 2, 3 | the other pfets and nfets of the amplifier |
-| 4, 5 | its res_high_po resistors, as snakes of segments up to 12 um long |
-| 6 | the MIM capacitor of the common-gate input and the two MOS filter capacitors |
+| n_mirror, p_mirror | the mirrors of the non-inverting copies, diode and output fingers of one mirror as one device with their drains interleaved ABBA |
+| n_cascode, p_cascode | the cascodes of the non-inverting copies, each beside the copy finger whose drain it holds |
+| n_matched, p_matched | every finger on gn1 and gp1 of both amplifiers: the X stages and all copies |
+| n_bias, p_bias | the bias mirrors, sources, sinks and replicas, the devices on x or a gate line nearest the axis |
+| resistor, capacitor | the long res_high_po of the gp replica, the coupling capacitor and the MOS bypass capacitors |
 
-Rows are filled from the axis outward in table order, so the X stage, the +-6 copies and the damping copies of ca1_i and ca1_q lie side by side across the axis. A device that one side lacks (the extra mirror of ca1_i's non-inverting +-6 copy) keeps its slot empty on the other side, so the two amplifiers stay mirror images.
+In the two matched rows the fingers of ca1_i and ca1_q are placed in pairs mirrored about the vertical axis, I and Q pairs alternating ABBA outward, so that each copy of ca1_i and its twin in ca1_q share one centroid on the axis. The +6 of ca1_i and the -6 of ca1_q, the X stages, the damping and the +1 copies are interleaved this way. The mirrors and cascodes of ca1_i's non-inverting copies have no twin in ca1_q, whose -6 is inverting.
 
-Every device has its own guard ring. Each pin is led straight up on metal2 to a metal3 track of its net in the band above its row, and a metal4 trunk at the middle of a net's pins joins its tracks in several rows and takes the outer nets down to the core bus. The x node and the gate lines never lie on neighbouring tracks. The res_high_po guard rings and the nfet rings are the only substrate taps, all on vss.
+Every device has its own guard ring. Each pin is led straight up on metal2 to a metal3 track of its net in the band above its row, and metal4 trunks join the tracks of a net. The x node and the gate lines never lie side by side.
 
 ## Verification
 
 | check | result | run |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no error | `signoff run signoff/integrator_core.toml` |
-| LVS | 358 devices and 12 ports match | same |
-| area | 85413 um2 | same |
-| wiring capacitance, extracted | 2645 fF | same |
+| LVS | match | same |
+| area | 91236 um2 | same |
+| core_phase_margin | met at every corner | same |
 | layout fault (one trim unit on the other bank's switch) | caught by lvs | same |
 
-These figures come from `.ci/run` on a clean clone of commit 1230721, with the fixed part of 18 units and segments of 26.12 um (note on the trim range). The core_phase_margin row, from the core bench on the extracted core (`python3 benches/core.py`, through the same run), is met at every corner:
+These figures come from `.ci/run` on a clean clone of commit 71869cc. Wiring capacitance of the gate lines against the gate area of their devices, from the extracted netlist of the same run (ss_cold):
 
-| corner | ca1_i | ca1_q |
-|---|---|---|
-| tt | 85.8 deg | 85.7 deg |
-| ss_cold | 87.7 deg | 81.2 deg |
-| ff_hot | 92.1 deg | 92.2 deg |
-| ss_hot | 86.2 deg | 86.1 deg |
-| ff_cold | 85.5 deg | 85.3 deg |
+| net | wiring | gate area | gate capacitance, about |
+|---|---|---|---|
+| gp1i | 171 fF | 101 um2 | 0.85 pF |
+| gp1q | 163 fF | 101 um2 | 0.85 pF |
+| gn1i | 100 fF | 16.8 um2 | 0.15 pF |
+| gn1q | 102 fF | 16.8 um2 | 0.15 pF |
 
-Wiring capacitance of the nets that set the filter, extracted from the first drawing (before the bias devices were widened):
-
-| net | I | Q |
-|---|---|---|
-| n1 | 257 fF | 260 fF |
-| x1 | 32 fF | 33 fF |
-| gp1 | 38 fF | 39 fF |
-| gn1 | 44 fF | 44 fF |
-| +6 mirror nodes of ca1_i | 33 and 35 fF | |
+The gp lines carry about a fifth of their devices' capacitance in wiring, which the coupling capacitor shares. The gn lines, whose nfet fingers are small, carry about two thirds, so their wiring is not small against the devices, and the long matched rows that interleave the two amplifiers are the reason. It is listed in signoff/pending as gate_line_wiring.
 
 ## The extracted core in the filter
 
-signoff/cadbiquad.toml gives integrator_core its layout, so every row of the filter simulates the extracted core with the other blocks on their schematics. The output-copy cells are listed there with current_amp.spice as their schematic, since the flat core no longer brings them in for complex_biquad. From `signoff run signoff/cadbiquad.toml` on commit a915fb6:
-
-| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| image rejection (dB) | 43.33 | 33.34 | 42.38 | 38.92 | 39.42 |
-| centre frequency (MHz) | 2.948 | 3.127 | 3.003 | 2.946 | 3.185 |
-| attenuation at +5 MHz (dB) | 32.26 | 34.51 | 26.02 | 37.78 | 23.25 |
-| trim step (%) | 11.74 | 11.71 | 11.98 | 11.99 | 11.56 |
-| trim cover (%) | 23.86 | 16.44 | 6.57 | 9.97 | -6.18 |
-| separation (dB) | 38.43 | 35.42 | 50.88 | 33.71 | 49.57 |
-
-The response bench's band is 0.47 MHz with +5.7 dB at 3 MHz at tt, 0.16 MHz with +8.0 dB at ss_cold and 0.82 MHz with +2.0 dB at ff_hot (`signoff sim` of the response bench with the same configuration in a working copy). With the core on its schematic the same cells give 0.87 MHz and +3.5 dB at tt and 0.77 MHz and +5.8 dB at ss_cold. Three causes were separated earlier by removing groups of extracted capacitors from the netlist at tt and ss_cold, with the first-cut amplifier:
-
-- Wiring on the gate lines lags the outputs, and the lag of the +-6 couplings removes damping. It raises the centre of code 0 by about 4%, which makes the first trim step the largest.
-- The wiring of n1 (2% of the node's capacitance) is not matched on n2, whose estimated load is 40 fF, so the two integrators of a path no longer share one time constant.
-- With every wiring capacitor removed, the extracted transistors alone give 35.0 dB and 0.40 MHz at ss_cold. Magic extracts every finger as a device of its own, and at the slow corner the kit's models do not treat a device with nf like its fingers (the note on multi-finger devices gives the figures). The schematics are now written finger by finger.
+signoff/cadbiquad.toml gives integrator_core its layout, so every row of the filter simulates the extracted core with the other blocks on their schematics. The figures of the filter with the core extracted are in the datasheet and in the note on the second current amplifier. The drawn core lowers the band at the slow corners and puts the pole of ca1_i's non-inverting +6 at 18.2 MHz against 25.9 MHz for ca1_q's -6 (model bench, tt), so image rejection is 28 to 35 dB where the schematic gives 33 to 38 dB.
 
 ## Design failures
 
@@ -143,4 +119,4 @@ The response bench's band is 0.47 MHz with +5.7 dB at 3 MHz at tt, 0.16 MHz with
 
 ## Open points
 
-The amplifier's matched devices are placed side by side in mirror symmetry, not interdigitated between I and Q, and the +-6 copies are not in common centroid. The rows follow the table, with no attempt to shorten the +-6 mirror nodes of ca1_i. The remaining misses of the filter rows on the extracted core point at the amplifier's damping at ss_cold and at the nf modelling above more than at the drawing.
+The wiring of the gn lines, the lag of the drawn non-inverting +6 of ca1_i against ca1_q's -6, and the extra lag of the drawn core at the slow corners stand in signoff/pending.
