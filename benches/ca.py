@@ -73,9 +73,10 @@ SUPPLY = "supply_amplifier"
 TRIM_PINS = ["trim0", "trim1", "trim2"]
 LEAD_TRIM = "trim_bank"
 
-# bias and gate-line nodes settle for 6 us before 12 periods are read; the drift check catches a
-# run that has not
-SETTLE = 6e-6
+# bias and gate-line nodes settle for 12 us before 12 periods are read; the drift check catches a
+# run that has not. The gp lines settle through the replica's 1.39 MOhm into the coupling capacitor
+# (3 to 6 us), and after 6 us the input CA's copy still drifted by 0.23% at ss_cold and ss_hot
+SETTLE = 12e-6
 PERIODS = 12
 DRIFT_LIMIT = 0.002
 STEP = 1 / TONE / 256

@@ -11,7 +11,7 @@ vdd vdd 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 setplot const
-* start at 0.05 ua, since thd already reaches 1% near 0.08 ua at ss_cold.
+* start at 0.05 ua, since the first design reached 1% thd near 0.08 ua at ss_cold.
 * keep 0.5 and 5 ua, which measure.linearity needs for the gain change
 compose amplitudes values 0.05 0.1 0.2 0.5 1 2 5 10
 let runs = length(amplitudes)
@@ -25,7 +25,10 @@ while index < runs
   alterparam amp = $&amp
   reset
   save out_i out_q
-  tran 1n 8u 0 2n
+  * at most 3 ns a step, 111 points a period (measure.linearity wants 100); against 2 ns at tt
+  * the 1% point moved from 0.8188 to 0.8195 uA and the THD at 5 uA from 4.3655 to 4.3638%,
+  * and the bench runs in two thirds of the time, well inside its ten minutes
+  tran 1n 8u 0 3n
   wrdata lin_{$&number}.txt v(out_i) v(out_q)
   let index = index + 1
 end

@@ -7,23 +7,14 @@ vdd vdd 0 dc {vdd}
 
 .include $ROOT/benches/trim_search.ctl
 
-* image sense at every code
+* image sense at the chosen code only: the image rejection is read there, and the
+* other codes' image sweeps would double the bench's time for no figure
 .control
 setplot const
-let code = 0
-while code < 8
-  let bit0 = code % 2
-  let bit1 = floor(code / 2) % 2
-  let bit2 = floor(code / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam sense = 90
-  reset
-  ac lin 601 1meg 7meg
-  wrdata resp_n{$&code}.txt v(out_i) v(out_q)
-  let code = code + 1
-end
+alterparam sense = 90
+reset
+ac lin 601 1meg 7meg
+wrdata resp_n{$&best}.txt v(out_i) v(out_q)
 echo $&best > code.txt
 .endc
 .end

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from benches.results import ResultsError, read_values  # noqa: E402
 from measure.linearity import LIMIT, distortions, gains, read_sweep  # noqa: E402
 from measure.response import CODES, image_rejection, read_code, read_pair  # noqa: E402
-from measure.spicedata import MeasureError  # noqa: E402
+from measure.spicedata import MeasureError, read_ac  # noqa: E402
 
 SPECIFICATION = ROOT / "signoff" / "cadbiquad.limits.toml"
 SPAN = (1e6, 7e6)
@@ -45,13 +45,18 @@ def in_span(frequency, description):
 def read_corner(folder):
     chosen = read_code(folder / "code.txt")
     codes = {}
+    # the bench sweeps the image at the chosen code only
     for code in CODES:
-        frequency, wanted, image = read_pair(folder, code)
+        if code == chosen:
+            frequency, wanted, image = read_pair(folder, code)
+        else:
+            frequency, *wanted = read_ac(folder / f"resp_p{code}.txt")
+            image = None
         inside = in_span(frequency, str(folder / f"resp_p{code}.txt"))
         codes[code] = (
             frequency[inside],
             [response[inside] for response in wanted],
-            [response[inside] for response in image],
+            None if image is None else [response[inside] for response in image],
         )
     _, wanted, image = codes[chosen]
     rejection = image_rejection(wanted, image, f"{folder} code {chosen}")

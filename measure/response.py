@@ -61,6 +61,7 @@ def ratio_db(numerator, denominator, description):
     return 20 * math.log10(numerator / denominator)
 
 
+# the image sweep is run at the chosen code only
 def read_pair(directory, code):
     frequency, out_i, out_q = read_ac(directory / f"resp_p{code}.txt")
     image_frequency, image_i, image_q = read_ac(directory / f"resp_n{code}.txt")
@@ -78,12 +79,9 @@ def image_rejection(wanted, image, description):
 
 
 def measure(directory):
-    wanted = {}
-    image = {}
     edges = {}
     for code in CODES:
-        frequency, (out_i, out_q), image[code] = read_pair(directory, code)
-        wanted[code] = (frequency, out_i, out_q)
+        frequency, out_i, _ = read_ac(directory / f"resp_p{code}.txt")
         edges[code] = band_edges(frequency, out_i, f"resp_p{code}.txt v(out_i)")
 
     centre = {code: (low + high) / 2 for code, (low, high) in edges.items()}
@@ -95,8 +93,7 @@ def measure(directory):
             f"({centre[chosen] / 1e6:.4f} MHz against {centre[recorded] / 1e6:.4f} MHz)"
         )
 
-    frequency, wanted_i, wanted_q = wanted[chosen]
-    image_i, image_q = image[chosen]
+    frequency, (wanted_i, wanted_q), (image_i, image_q) = read_pair(directory, chosen)
 
     def magnitude(response, at, name):
         return value_at(frequency, np.abs(response), at, f"resp_{name}{chosen}.txt")

@@ -76,3 +76,19 @@ def parse():
 @pytest.fixture
 def cases():
     return CASES
+
+
+# the filter's cell files as one netlist, as the benches see them before a run
+FILTER_CELLS = ["current_amp", "bias_gen", "trim_bank", "integrator_core", "midrail_ref", "complex_biquad"]
+
+
+@pytest.fixture
+def filter_cells():
+    from benches.netlist import Netlist
+
+    def load():
+        netlist = Netlist("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in FILTER_CELLS))
+        netlist.drop_repeats()
+        return netlist
+
+    return load

@@ -29,6 +29,13 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
 
+# a damaged input file: the text given, or no file at all for None
+def written(path, text):
+    if text is not None:
+        path.write_text(text)
+    return path
+
+
 def expected_loop(frequency):
     # the two-stage loop of tests/cases/ca/tian.sp
     s = 2j * math.pi * frequency
@@ -198,9 +205,8 @@ def test_named_columns_drop_the_repeated_scale(cases, tmp_path):
     (" frequency onoise_spectrum onoise_spectrum\n 3e6 1 1\n 4e6 1 1\n", "appears twice"),
 ])
 def test_garbled_named_file_fails(tmp_path, text, message):
-    (tmp_path / "noise.txt").write_text(text)
     with pytest.raises(MeasureError, match=message):
-        read_named(tmp_path / "noise.txt", "frequency")
+        read_named(written(tmp_path / "noise.txt", text), "frequency")
 
 
 def test_figures_from_a_log(tmp_path):
@@ -222,11 +228,8 @@ def test_figures_from_a_log(tmp_path):
     ("ca2_i_zx_ohm = 1\nca2_i_zx_ohm = 2\n", "printed twice"),
 ])
 def test_broken_log_fails(tmp_path, text, message):
-    log = tmp_path / "command.log"
-    if text is not None:
-        log.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        read_figures(log)
+        read_figures(written(tmp_path / "command.log", text))
 
 
 def test_sigma_in_percent():
@@ -353,11 +356,8 @@ def test_supply_current_of_known_point(cases):
     (" vdd i(vsupply)\n 1.8 nan\n", "is nan"),
 ])
 def test_damaged_point_fails(tmp_path, text, message):
-    path = tmp_path / "op.txt"
-    if text is not None:
-        path.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        read_point(path, ["i(vsupply)"])
+        read_point(written(tmp_path / "op.txt", text), ["i(vsupply)"])
 
 
 def test_lag_change_and_its_missing_ends():

@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from benches.netlist import FIXTURE, ROOT, Netlist
+from benches.netlist import FIXTURE, Netlist
 from measure.model import (
     check_monotonic,
     class_ab_terms,
@@ -192,14 +192,7 @@ def test_record_deck_gives_its_values_after_the_fixture():
     assert lines[include + 2 : include + 4] == [".control", "pre_osdi /run/current_amp.osdi"]
 
 
-def filter_cells():
-    cells = ["current_amp", "bias_gen", "trim_bank", "integrator_core", "midrail_ref", "complex_biquad"]
-    netlist = Netlist("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in cells))
-    netlist.drop_repeats()
-    return netlist
-
-
-def test_model_filter_holds_the_passives_of_the_cells():
+def test_model_filter_holds_the_passives_of_the_cells(filter_cells):
     bench.check_passives(filter_cells())
 
 
@@ -208,7 +201,7 @@ def test_model_filter_holds_the_passives_of_the_cells():
     (("xt2_i c2i vss", "xt2_i n2i vss"), "adds trim_bank on n2i vss"),
     (("xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26", "xc1_i18 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.5"), "w=16.5"),
 ])
-def test_model_filter_that_differs_from_the_cells_fails(tmp_path, monkeypatch, edit, message):
+def test_model_filter_that_differs_from_the_cells_fails(tmp_path, monkeypatch, edit, message, filter_cells):
     text = bench.MODEL.read_text()
     assert edit[0] in text
     changed = tmp_path / "model.spice"
@@ -218,7 +211,7 @@ def test_model_filter_that_differs_from_the_cells_fails(tmp_path, monkeypatch, e
         bench.check_passives(filter_cells())
 
 
-def test_core_probe_finds_each_copy_on_its_four_lines():
+def test_core_probe_finds_each_copy_on_its_four_lines(filter_cells):
     probed, probes = bench.probe_core(filter_cells())
     assert sorted(probes["ca1_i"]["copies"]) == ["n1i", "n1q", "n2i"]
     assert sorted(probes["ca1_q"]["copies"]) == ["n1i", "n1q", "n2q"]
@@ -226,7 +219,7 @@ def test_core_probe_finds_each_copy_on_its_four_lines():
     assert "vcopy_ca1_q_n1i vcopy_ca1_q_n1i_pin n1i dc 0" in probed.lines
 
 
-def test_core_copy_on_another_amplifier_s_cascode_line_fails():
+def test_core_copy_on_another_amplifier_s_cascode_line_fails(filter_cells):
     netlist = filter_cells()
     index = next(i for i, line in enumerate(netlist.lines) if line.startswith("xca1_q_6 "))
     netlist.lines[index] = netlist.lines[index].replace("vcp1q", "vcp1i")

@@ -38,7 +38,9 @@ def write_codes(spice, directory, centres, code, shape=None, image_i=1.0, image_
             wanted_q = -1j * wanted_i
             image = wanted_i / 1000
         spice.ac(directory / f"resp_p{k}.txt", GRID, wanted_i, wanted_q)
-        spice.ac(directory / f"resp_n{k}.txt", GRID, image_i * image, 1j * image_q * image)
+        # the bench sweeps the image at the chosen code only
+        if k == code:
+            spice.ac(directory / f"resp_n{k}.txt", GRID, image_i * image, 1j * image_q * image)
     (directory / "code.txt").write_text(f"{code}\n")
 
 
@@ -171,7 +173,7 @@ def test_crossing_outside_the_grid_fails(spice, tmp_path):
 def test_different_grids_fail(spice, tmp_path):
     write_codes(spice, tmp_path, CENTRES, 3)
     shifted = GRID + 1e3
-    spice.ac(tmp_path / "resp_n5.txt", shifted, biquad(shifted, 3e6), biquad(shifted, 3e6))
+    spice.ac(tmp_path / "resp_n3.txt", shifted, biquad(shifted, 3e6), biquad(shifted, 3e6))
     with pytest.raises(MeasureError, match="grids differ"):
         measure(tmp_path)
 
@@ -186,7 +188,7 @@ def test_different_grids_fail(spice, tmp_path):
 ])
 def test_damaged_input_fails(spice, tmp_path, damage, message):
     write_codes(spice, tmp_path, CENTRES, 3)
-    path = tmp_path / "resp_n6.txt"
+    path = tmp_path / "resp_n3.txt"
     lines = path.read_text().splitlines()
     if damage == "missing":
         path.unlink()

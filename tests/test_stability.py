@@ -42,16 +42,7 @@ def test_missing_reference_fails():
         stability.with_midrail_probe(Netlist(FILTER.replace("ib6 vcm midrail_ref", "ib6 vcm other_ref")))
 
 
-def filter_cells():
-    from benches.netlist import ROOT
-
-    cells = ["current_amp", "bias_gen", "trim_bank", "integrator_core", "midrail_ref", "complex_biquad"]
-    netlist = Netlist("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in cells))
-    netlist.drop_repeats()
-    return netlist
-
-
-def test_probe_cell_takes_every_finger_of_the_x_stage():
+def test_probe_cell_takes_every_finger_of_the_x_stage(filter_cells):
     netlist = filter_cells()
     add_probe_cell(netlist)
     start, end = netlist.subckts()[PROBE]
@@ -61,7 +52,7 @@ def test_probe_cell_takes_every_finger_of_the_x_stage():
     assert ["vtian", "in", "drv", "dc", "0", "ac", "{tian_v}"] in body
 
 
-def test_ammeters_sit_on_the_cross_couplings_and_the_resistors_of_ca1():
+def test_ammeters_sit_on_the_cross_couplings_and_the_resistors_of_ca1(filter_cells):
     netlist = filter_cells()
     currents = stability.add_ammeters(netlist)
     assert currents == {
@@ -73,7 +64,7 @@ def test_ammeters_sit_on_the_cross_couplings_and_the_resistors_of_ca1():
     assert "vsense_r1_i vsense_r1_i_pin x1i dc 0" in netlist.lines
 
 
-def test_midrail_of_the_cells_is_probed_at_its_sense_gate():
+def test_midrail_of_the_cells_is_probed_at_its_sense_gate(filter_cells):
     probed, sense, _ = stability.with_midrail_probe(filter_cells())
     start, end = probed.subckts()["midrail_ref"]
     gates = {}
