@@ -1,4 +1,4 @@
-# run from an empty folder:
+# run from an empty folder that holds devices.tcl from layout/devices.py (make layout does both):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc integrator_core.tcl
 
 # amplifier table: its rows, the nets kept apart and every device, from the schematics
@@ -684,7 +684,6 @@ if {[catch {
     rect m5 [expr {$low - 0.8}] [expr {$n1i_bus - 0.8}] [expr {$high + 0.8}] [expr {$n1i_bus + 0.8}]
 
     # lead resistors beside the resistor array, from each capacitor node up to its integrator node
-    # lead_length comes from devices.tcl
     set lead_x 36.0
     set lead_pad [expr {$lead_length / 2 + 1.0}]
     foreach side {-1 1} node {n1i n1q} {

@@ -98,6 +98,7 @@ On this 8-core machine `make` took 7.5 minutes. They assume that PDK_ROOT names 
                     # judges; fails only when a bench did not run
     make crossings  # the shortest bench of each block at the four crossings of benches/crossings.toml
     make layout     # the drawn core, build/layout/integrator_core.gds, from layout/integrator_core.tcl in Magic
+                    # with the amplifier table that layout/devices.py writes from the schematics
     make model      # the Verilog-A current amplifier, build/model/current_amp.osdi, compiled by OpenVAF
     make records    # through the model, not in CI: the trim sweep at the five corners, and at tt a THD sweep
                     # and the image spectrum from 1 to 7 MHz; tables and runs in build/records
