@@ -73,10 +73,11 @@ SUPPLY = "supply_amplifier"
 TRIM_PINS = ["trim0", "trim1", "trim2"]
 LEAD_TRIM = "trim_bank"
 
-# bias and gate-line nodes settle for 12 us before 12 periods are read; the drift check catches a
+# bias and gate-line nodes settle for 30 us before 12 periods are read; the drift check catches a
 # run that has not. The gp lines settle through the replica's 1.39 MOhm into the coupling capacitor
-# (3 to 6 us), and after 6 us the input CA's copy still drifted by 0.23% at ss_cold and ss_hot
-SETTLE = 12e-6
+# (about 5 to 7 us at ss_cold), and the input CA's sensed current still drifted by 0.23% after 6 us,
+# by 0.20% after 12 us and by 0.21% after 20 us at ss_cold
+SETTLE = 30e-6
 PERIODS = 12
 DRIFT_LIMIT = 0.002
 STEP = 1 / TONE / 256
@@ -258,9 +259,16 @@ def fixture(netlist, instance):
         if len(resistors) != 1:
             raise MeasureError(f"{instance}: {len(resistors)} resistors on x, expected one")
         chain, own = resistor_chain(elements, resistors[0], x_node, instance)
-        driver, reference = "vdrive", "v(drive)"
-        bench += [segment.line({own: "drive", x_node: "source"}) for segment in chain]
-        bench.append("vdrive drive mid dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})")
+        if own in scope.top_ports:
+            # a resistor between the pin and x: the source drives the pin, as in the filter
+            driver, reference = "iin", "i(vinject)"
+            bench += [segment.line({own: "pin", x_node: "source"}) for segment in chain]
+            bench += ["iin mid inject dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})", "vinject inject pin dc 0"]
+            bench += [line.replace(" source ", " pin ") for line in SOURCE]
+        else:
+            driver, reference = "vdrive", "v(drive)"
+            bench += [segment.line({own: "drive", x_node: "source"}) for segment in chain]
+            bench.append("vdrive drive mid dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})")
     if own not in PHASES:
         raise MeasureError(f"{instance}: its input {own} has no phase in the filter")
 

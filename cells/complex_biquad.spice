@@ -7,13 +7,15 @@ xbias vdd vss ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias_gen
 xmid vdd vss ib6 vcm midrail_ref
 
 * input amplifiers, gain 5
-* 1 pf on gn slows each loop below the pole that the source's 1 pf puts at x, and the
-* gain of 5 makes up what the source then takes at 3 mhz
-xin_i in_i vcm ib0 vdd vss gpii gnii vcpii vcnii current_amp iq=2 cac=2
-xcin_i gnii vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 4 kohm (res_high_po 2.85 by 33.5 um) between each pin and x keeps the source's 1 pf off x, so the
+* input loop needs no compensation and crosses near the other amplifiers' loops; its lag at 3 mhz,
+* and with it the lag's spread under mismatch, is then a third of what a 1 pf on gn gave (note on
+* image rejection under mismatch). The gain of 5 makes up what the source then takes at 3 mhz
+xri_i in_i xii vss sky130_fd_pr__res_high_po w=2.85 l=33.5
+xin_i xii vcm ib0 vdd vss gpii gnii vcpii vcnii current_amp iq=2 cac=2
 xin_i4 n1i gpii gnii vcpii vcnii vdd vss ca_out_ninv10
-xin_q in_q vcm ib1 vdd vss gpiq gniq vcpiq vcniq current_amp iq=2 cac=2
-xcin_q gniq vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xri_q in_q xiq vss sky130_fd_pr__res_high_po w=2.85 l=33.5
+xin_q xiq vcm ib1 vdd vss gpiq gniq vcpiq vcniq current_amp iq=2 cac=2
 xin_q4 n1q gpiq gniq vcpiq vcniq vdd vss ca_out_ninv10
 
 * first integrators

@@ -128,54 +128,54 @@ xpb2 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.
 .subckt ca_out_ninv10 out gp gn vcp vcn vdd vss wf=1
 xp1 c1 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6*wf} l={1} nf=1 ad={0.29*6*wf} as={0.29*6*wf} pd={2*6*wf+0.58} ps={2*6*wf+0.58}
 xpc1 a vcp c1 vdd sky130_fd_pr__pfet_01v8_lvt w={4*wf} l={0.5} nf=1 ad={0.29*4*wf} as={0.29*4*wf} pd={2*4*wf+0.58} ps={2*4*wf+0.58}
-xna1 a a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xna1 a a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xn1 d1 gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,wf)} l={max(0.42,wf)/wf} nf=1 ad={0.29*max(0.42,wf)} as={0.29*max(0.42,wf)} pd={2*max(0.42,wf)+0.58} ps={2*max(0.42,wf)+0.58}
 xnc1 b vcn d1 vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,2*wf)} l={0.5} nf=1 ad={0.29*max(0.42,2*wf)} as={0.29*max(0.42,2*wf)} pd={2*max(0.42,2*wf)+0.58} ps={2*max(0.42,2*wf)+0.58}
-xpa1 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xpa1 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xp2 c2 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6*wf} l={1} nf=1 ad={0.29*6*wf} as={0.29*6*wf} pd={2*6*wf+0.58} ps={2*6*wf+0.58}
 xpc2 a vcp c2 vdd sky130_fd_pr__pfet_01v8_lvt w={4*wf} l={0.5} nf=1 ad={0.29*4*wf} as={0.29*4*wf} pd={2*4*wf+0.58} ps={2*4*wf+0.58}
-xna2 a a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xna2 a a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xn2 d2 gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,wf)} l={max(0.42,wf)/wf} nf=1 ad={0.29*max(0.42,wf)} as={0.29*max(0.42,wf)} pd={2*max(0.42,wf)+0.58} ps={2*max(0.42,wf)+0.58}
 xnc2 b vcn d2 vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,2*wf)} l={0.5} nf=1 ad={0.29*max(0.42,2*wf)} as={0.29*max(0.42,2*wf)} pd={2*max(0.42,2*wf)+0.58} ps={2*max(0.42,2*wf)+0.58}
-xpa2 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xpa2 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xp3 c3 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6*wf} l={1} nf=1 ad={0.29*6*wf} as={0.29*6*wf} pd={2*6*wf+0.58} ps={2*6*wf+0.58}
 xpc3 a vcp c3 vdd sky130_fd_pr__pfet_01v8_lvt w={4*wf} l={0.5} nf=1 ad={0.29*4*wf} as={0.29*4*wf} pd={2*4*wf+0.58} ps={2*4*wf+0.58}
-xna3 a a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xna3 a a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xn3 d3 gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,wf)} l={max(0.42,wf)/wf} nf=1 ad={0.29*max(0.42,wf)} as={0.29*max(0.42,wf)} pd={2*max(0.42,wf)+0.58} ps={2*max(0.42,wf)+0.58}
 xnc3 b vcn d3 vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,2*wf)} l={0.5} nf=1 ad={0.29*max(0.42,2*wf)} as={0.29*max(0.42,2*wf)} pd={2*max(0.42,2*wf)+0.58} ps={2*max(0.42,2*wf)+0.58}
-xpa3 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xpa3 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xp4 c4 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6*wf} l={1} nf=1 ad={0.29*6*wf} as={0.29*6*wf} pd={2*6*wf+0.58} ps={2*6*wf+0.58}
 xpc4 a vcp c4 vdd sky130_fd_pr__pfet_01v8_lvt w={4*wf} l={0.5} nf=1 ad={0.29*4*wf} as={0.29*4*wf} pd={2*4*wf+0.58} ps={2*4*wf+0.58}
-xna4 a a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xna4 a a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xn4 d4 gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,wf)} l={max(0.42,wf)/wf} nf=1 ad={0.29*max(0.42,wf)} as={0.29*max(0.42,wf)} pd={2*max(0.42,wf)+0.58} ps={2*max(0.42,wf)+0.58}
 xnc4 b vcn d4 vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,2*wf)} l={0.5} nf=1 ad={0.29*max(0.42,2*wf)} as={0.29*max(0.42,2*wf)} pd={2*max(0.42,2*wf)+0.58} ps={2*max(0.42,2*wf)+0.58}
-xpa4 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xpa4 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xp5 c5 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={6*wf} l={1} nf=1 ad={0.29*6*wf} as={0.29*6*wf} pd={2*6*wf+0.58} ps={2*6*wf+0.58}
 xpc5 a vcp c5 vdd sky130_fd_pr__pfet_01v8_lvt w={4*wf} l={0.5} nf=1 ad={0.29*4*wf} as={0.29*4*wf} pd={2*4*wf+0.58} ps={2*4*wf+0.58}
-xna5 a a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xna5 a a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 xn5 d5 gn vss vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,wf)} l={max(0.42,wf)/wf} nf=1 ad={0.29*max(0.42,wf)} as={0.29*max(0.42,wf)} pd={2*max(0.42,wf)+0.58} ps={2*max(0.42,wf)+0.58}
 xnc5 b vcn d5 vss sky130_fd_pr__nfet_01v8_lvt w={max(0.42,2*wf)} l={0.5} nf=1 ad={0.29*max(0.42,2*wf)} as={0.29*max(0.42,2*wf)} pd={2*max(0.42,2*wf)+0.58} ps={2*max(0.42,2*wf)+0.58}
-xpa5 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb1 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb1 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb2 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb2 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb3 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb3 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb4 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb4 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb5 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb5 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb6 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb6 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb7 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb7 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb8 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb8 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb9 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb9 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xnb10 out a vss vss sky130_fd_pr__nfet_01v8 w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
-xpb10 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.42} l={0.5} nf=1 ad={0.29*0.42} as={0.29*0.42} pd={2*0.42+0.58} ps={2*0.42+0.58}
+xpa5 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb1 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb1 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb2 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb2 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb3 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb3 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb4 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb4 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb5 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb5 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb6 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb6 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb7 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb7 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb8 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb8 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb9 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb9 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xnb10 out a vss vss sky130_fd_pr__nfet_01v8 w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
+xpb10 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w={0.84} l={1} nf=1 ad={0.29*0.84} as={0.29*0.84} pd={2*0.84+0.58} ps={2*0.84+0.58}
 .ends
 
 .subckt ca_out_ninv12 out gp gn vcp vcn vdd vss wf=1

@@ -38,6 +38,11 @@ P_CASCODE, N_CASCODE = "4*wf", "max(0.42,2*wf)"
 # two drains match, and the mirror pole stays near 300 mhz
 N_MIRROR, P_MIRROR = "0.42", "0.42"
 MIRROR_LENGTH = "0.5"
+# the input gain's mirrors are four times the area at half the density: its copy sigma set most of
+# the image of a mismatch sample, and its mirror lag is alike on I and Q (note on image rejection
+# under mismatch)
+INPUT_MIRROR, INPUT_MIRROR_LENGTH = "0.84", "1"
+INPUT_GAIN_UNITS = 10
 
 
 def inverting(units):
@@ -49,17 +54,21 @@ def inverting(units):
 
 
 def non_inverting(units, ratio=1):
+    if units == INPUT_GAIN_UNITS:
+        n_mirror, p_mirror, length = INPUT_MIRROR, INPUT_MIRROR, INPUT_MIRROR_LENGTH
+    else:
+        n_mirror, p_mirror, length = N_MIRROR, P_MIRROR, MIRROR_LENGTH
     lines = [f".subckt ca_out_ninv{units} out gp gn vcp vcn vdd vss wf=1"]
     for k in range(1, units // ratio + 1):
         lines.append(finger(f"xp{k}", f"c{k}", "gp", "vdd", PFET, P_WIDTH, "1"))
         lines.append(finger(f"xpc{k}", "a", "vcp", f"c{k}", PFET, P_CASCODE, "0.5", "vdd"))
-        lines.append(finger(f"xna{k}", "a", "a", "vss", MIRROR_NFET, N_MIRROR, MIRROR_LENGTH))
+        lines.append(finger(f"xna{k}", "a", "a", "vss", MIRROR_NFET, n_mirror, length))
         lines.append(finger(f"xn{k}", f"d{k}", "gn", "vss", NFET, N_WIDTH, N_LENGTH))
         lines.append(finger(f"xnc{k}", "b", "vcn", f"d{k}", NFET, N_CASCODE, "0.5", "vss"))
-        lines.append(finger(f"xpa{k}", "b", "b", "vdd", PFET, P_MIRROR, MIRROR_LENGTH))
+        lines.append(finger(f"xpa{k}", "b", "b", "vdd", PFET, p_mirror, length))
     for k in range(1, units + 1):
-        lines.append(finger(f"xnb{k}", "out", "a", "vss", MIRROR_NFET, N_MIRROR, MIRROR_LENGTH))
-        lines.append(finger(f"xpb{k}", "out", "b", "vdd", PFET, P_MIRROR, MIRROR_LENGTH))
+        lines.append(finger(f"xnb{k}", "out", "a", "vss", MIRROR_NFET, n_mirror, length))
+        lines.append(finger(f"xpb{k}", "out", "b", "vdd", PFET, p_mirror, length))
     return lines + [".ends"]
 
 

@@ -6,9 +6,11 @@
 * vcm is the transistor filter's operating point at the same corner, so no bias or mid-rail block is modelled
 vvcm vcm vss dc {model_vcm}
 
-* input amplifiers, gain 4
-nin_i in_i vcm n1i vcm vcm vcm in_i_model
-nin_q in_q vcm n1q vcm vcm vcm in_q_model
+* input amplifiers, gain 5, each behind its 4 kohm from the pin
+xri_i in_i xii vss sky130_fd_pr__res_high_po w=2.85 l=33.5
+nin_i xii vcm n1i vcm vcm vcm in_i_model
+xri_q in_q xiq vss sky130_fd_pr__res_high_po w=2.85 l=33.5
+nin_q xiq vcm n1q vcm vcm vcm in_q_model
 
 * first integrators, the drawn core's eight segments, and 18 units behind the lead resistor
 xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12

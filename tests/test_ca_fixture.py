@@ -86,6 +86,16 @@ def test_input_amplifier_takes_the_bench_source():
     assert any(line.startswith("iin mid inject dc 0 ac {drive_ac}") for line in setup["lines"])
 
 
+def test_input_amplifier_behind_a_resistor_takes_the_source_at_the_pin():
+    text = CELLS.format(core="", top="", resistor=RESISTOR).replace(
+        "xin in_i vcm ib0", "xri in_i xi vss sky130_fd_pr__res_high_po w=2.85 l=33.5\nxin xi vcm ib0")
+    setup = fixture(Netlist(text), "xin")
+    assert setup["driver"] == "iin" and setup["reference"] == "i(vinject)" and setup["resistors"] == ["xri"]
+    assert "xri pin source vss sky130_fd_pr__res_high_po w=2.85 l=33.5" in setup["lines"]
+    assert {"vinject inject pin dc 0", "rsource pin mid 20k noisy=0", "csource pin mid 1p"} <= set(setup["lines"])
+    assert "vsense source xi dc 0" in setup["lines"]
+
+
 def test_resistor_in_segments():
     setup = fixture(netlist(resistor=SEGMENTS), "xca1")
     assert setup["resistors"] == ["xr1", "xr1a"]

@@ -9,12 +9,12 @@ The first current amplifier held X with a loop gain of 9 to 14 at 3 MHz (2 to 4 
 | X stage | two pfet_01v8_lvt fingers of 6/1 and two nfet_01v8_lvt fingers of 1/1 (xp0, xn0) | 1 um keeps the output conductance of every copy on a swinging node small against 1/R, and the two halves have nearly equal gm at their quiescent current |
 | common-gate input | pfet_01v8_lvt xcg from X to gn, 4 uA from a degenerated source into X (xps) and a degenerated sink on gn (xns) | the input is held at ref by its own loop, the common gate adds its gm at X so the X pole stays above the loop's crossing, and no net bias current flows into X |
 | gate lines | gn driven by the common gate, gp coupled to gn by a MIM capacitor xcac (4 pF, 2 pF in the input amplifiers) | the two lines need no floating class-AB control, so the stage works whether Vgs_n + Vsg_p is above or below the supply at the corner |
-| input compensation | 1 pF MIM from gn to vss on each input amplifier, in complex_biquad | the source's 1 pF puts the input amplifier's X pole near 20 MHz, below the 28 to 33 MHz that its loop crossed without it |
+| input isolation | 4 kOhm of res_high_po (2.85 by 33.5 um) between each input pin and X, in complex_biquad | keeps the source's 1 pF off X, so the input loop needs no compensation; it replaced 1 pF from gn to vss, which held the loop below the source's pole at the cost of 25 degrees of lag and its spread under mismatch (note on image rejection under mismatch) |
 | quiescent current | replica diode xpr at 1 uA sets gp at DC through a 1.39 MOhm res_high_po (xrb) | Iq follows the constant-gm bias, 4 uA in ca2 (parameter iq = 3.5) and 2 uA in ca1 and the input amplifiers |
 | replicas at ref | xcr sets vcg so that X sits on ref, xcpr and xncr set the cascode gates vcp and vcn | xcr and xcpr draw about 2.8 uA out of ref and xncr returns about 1 uA, so midrail_ref sources about 1.9 uA for each amplifier |
 | inverting copies | units of one p finger and one n finger of the X stage | the same devices as the X stage at the same drain voltage |
 | non-inverting copies | each copy finger feeds a cascode (vcp or vcn) into a mirror of 0.42/0.5 devices | the cascode holds the copy's drain near ref like the X stage's; the narrow short mirror runs at a density that puts its diode near the output node's DC level, so diode and output see about the same drain voltage, and its pole is high |
-| input gain of 5 | five copy units into mirrors of 1:2 | a third less current, and the mirror's lag is alike on I and Q; the gain makes up the share of the input that the source takes at 3 MHz from the slowed input amplifier |
+| input gain of 5 | five copy units into mirrors of 1:2 of 0.84/1 um devices | a third less current, and the mirror's lag is alike on I and Q; the gain makes up the share of the input that the source and the 4 kOhm take at 3 MHz; the mirrors are four times the area of the other copies' for the image rejection under mismatch |
 | lead | res_high_po 2.85 um wide between each integrator node and its capacitors and trim bank, 5 um on N1 (xrs1_i, xrs1_q) and 2.5 um on N2 (xrs2_i, xrs2_q) | cancels the common lag of the copies at 3 MHz; Rs/R is fixed, so the lead angle is fixed after the trim. N1 carries the longer lead because the drawn core adds lag to ca1's copies |
 
 Only the gain-5 copies use the 1:2 mirror. The +-6 of ca1_i and ca2_i are non-inverting and those of ca1_q and ca2_q inverting, as in the first design.
