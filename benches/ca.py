@@ -369,7 +369,9 @@ def deck(name, cells, setup, corner_vdd):
         "alterparam tian_i = 1",
         "alterparam hold = 1",
         "reset",
-        "ac dec 40 10k 2g",
+        # to 20 GHz: behind its 4 kOhm from the pin, an input CA's X carries no source capacitance,
+        # and its pole lies above the 2 GHz that the first sweep reached
+        "ac dec 40 10k 20g",
         f"wrdata {name}_open.txt {x_vector}",
         "alterparam tian_i = 0",
         f"alterparam hold = {HOLD_OFF:g}",
