@@ -11,7 +11,7 @@ CA_DEVICES = [
     "xpb", "xpn", "xnd", "xps", "xcg", "xns", "xcr", "xnr", "xcpr", "xncp", "xpcn", "xncr", "xpr", "xnpr", "xp0", "xn0",
 ]
 
-# copies, by instance: the gain-4 copy of in_i, and the +6 and -6 of ca2_i
+# copies, by instance: the gain-5 copy of in_i, and the +6 and -6 of ca2_i
 COPIES = [
     ("in_i4", "xdut.xin_i4", "ca_out_ninv10", ["xp1", "xpc1", "xna1", "xnb1", "xn1", "xnc1", "xpa1", "xpb1"]),
     ("ca2_i_6", "xdut.xca2_i_6", "ca_out_ninv12", ["xp1", "xpc1", "xna1", "xnb1", "xn1", "xnc1", "xpa1", "xpb1"]),

@@ -29,7 +29,7 @@ COPY_ROLES = {
     "xp1": "copy, p", "xpc1": "cascode, p", "xna1": "mirror diode, n", "xnb1": "mirror output, n",
     "xn1": "copy, n", "xnc1": "cascode, n", "xpa1": "mirror diode, p", "xpb1": "mirror output, p",
 }
-COPY_NAMES = {"in_i4": "gain-4", "ca2_i_6": "+6", "ca2_q_6": "-6"}
+COPY_NAMES = {"in_i4": "gain-5", "ca2_i_6": "+6", "ca2_q_6": "-6"}
 BLOCK_ROLES = {
     "bias": {"xp1": "beta multiplier mirror", "xn2": "beta multiplier, k = 4", "xo0": "bias output sink"},
     "mid": {
