@@ -64,7 +64,7 @@ No signal current may return through vcm. The source and the load of the filter 
 | midrail_ref | res_high_po divider, MOS-capacitor filter, error amplifier around a class-AB follower, 4 kOhm and 40 pF output filter |
 | trim_bank | 2, 4 and 8 units of 0.539 pF cap_mim_m3_1, each bit switched to vss by an NMOS |
 | integrator_core | ca1_i and ca1_q with their R, lead, C and trim banks, drawn by layout/integrator_core.tcl from a device table that layout/devices.py writes from the schematics, the gate-line fingers of I and Q in common centroid (doc/notes/integrator-core-layout.md) |
-| complex_biquad | the whole IP with estimated wire loads outside the drawn core, and 1 pF on the gn line of each input CA |
+| complex_biquad | the whole IP with estimated wire loads outside the drawn core, and 4 kOhm between each input pin and its input CA |
 
 The operating point of every branch at ss_cold and ff_hot is in doc/headroom.rst.
 
@@ -78,7 +78,7 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 |---|---|
 | single 1.8 V supply with a mid-rail vcm from midrail_ref | one supply in the microcontroller |
 | R = 24.95 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.69 pF MIM plus trim and parasitics, 18 units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
-| input gain of 5 | divides the noise of every later CA and R at the input, and makes up the share of the input current that the source's 20 kOhm and 1 pF take at 3 MHz from the slowed input CA |
+| input gain of 5, each input CA behind 4 kOhm from its pin | the gain divides the noise of every later CA and R at the input, and makes up the share of the input current that the source's 20 kOhm and 1 pF and the 4 kOhm take at 3 MHz; the 4 kOhm keeps the source's capacitance off X, so the input loop needs no compensation and its lag and the spread of that lag under mismatch stay small (doc/notes/image-rejection-mismatch.md) |
 | class-AB CAs with a common-gate input, gp coupled to gn and set by a replica at DC | swing of many times the quiescent current; the two gate lines need no floating control, which a 1.7 V supply at -40 C leaves no room for (doc/notes/second-current-amplifier.md) |
 | a lead resistor in series with every integrating capacitor | cancels the common lag of the copies at 3 MHz; Rs/R is fixed, so the lead angle is fixed after the trim |
 | 3-bit trim of the integrating capacitors | the centre frequency spreads by about 1.9 over process, temperature and the transistors' own shift |
