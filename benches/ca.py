@@ -320,7 +320,7 @@ def amplitude_settings(amplitudes=AMPLITUDES_UA):
 
 
 # transients at the linearity supply, drains swinging as in the filter
-def harmonic_runs(name, currents, corner_vdd, amplitudes=AMPLITUDES_UA):
+def harmonic_runs(name, currents, corner_vdd, amplitudes=AMPLITUDES_UA, settle=SETTLE):
     control = [f"alterparam supply = {min(corner_vdd, LINEARITY_VDD):g}"]
     for amplitude in amplitudes:
         control += [
@@ -328,7 +328,7 @@ def harmonic_runs(name, currents, corner_vdd, amplitudes=AMPLITUDES_UA):
             f"alterparam drive_amplitude = $amplitude_{label(amplitude)}",
             f"alterparam swing = {amplitude * 1e-6 * R_NOMINAL:g}",
             "reset",
-            f"tran {STEP:.4g} {SETTLE + PERIODS / TONE + 2 * STEP:.6g} {SETTLE - 1 / TONE:.6g} {STEP:.4g}",
+            f"tran {STEP:.4g} {settle + PERIODS / TONE + 2 * STEP:.6g} {settle - 1 / TONE:.6g} {STEP:.4g}",
             f"wrdata {name}_large_{amplitude}.txt {' '.join(currents)}",
         ]
     return control

@@ -18,7 +18,7 @@ while index < runs
   let current = currents[index]
   alterparam idc = $&current
   reset
-  ac lin 601 1meg 7meg
+  ac lin 301 1meg 7meg
   let peak = -1
   let flo = -1
   let fhi = -1

@@ -355,7 +355,7 @@ def search(folder, cells):
             "destroy all",
             *code_lines(code),
             "reset",
-            "ac lin 601 1meg 7meg",
+            "ac lin 301 1meg 7meg",
             f"wrdata search_{code}.txt v(out_i)",
         ]
     outputs = [f"search_{code}.txt" for code in CODES]
@@ -407,7 +407,9 @@ def tian_runs(stem, vectors):
             f"alterparam tian_v = {voltage}",
             f"alterparam tian_i = {current}",
             "reset",
-            "ac dec 40 10k 2g",
+            # 20 points a decade: against 40 the stability bench at ff_hot moved no margin by more
+            # than 0.02 degrees (60.92 against 60.91 for in_i), in half the time
+            "ac dec 20 10k 2g",
             f"wrdata {stem}{run}.txt {' '.join(vectors)}",
         ]
     return runs

@@ -13,7 +13,7 @@ vdd vdd 0 dc {vdd}
 setplot const
 alterparam sense = 90
 reset
-ac lin 601 1meg 7meg
+ac lin 301 1meg 7meg
 wrdata resp_n{$&best}.txt v(out_i) v(out_q)
 echo $&best > code.txt
 .endc

@@ -1,5 +1,8 @@
 * trim search shared by every bench: the code whose centre lies nearest 3 mhz
-* centre is the midpoint of the outer -3 db edges, never the peak of the flat top
+* centre is the midpoint of the outer -3 db edges, never the peak of the flat top.
+* 301 points, 20 khz apart, with the edges interpolated: against 601 points the response bench at tt
+* gave the same centre, band, gain and image rejection to four digits and a trim step of 13.804
+* against 13.809%, in half the time of every bench's search
 .control
 set wr_singlescale
 set wr_vecnames
@@ -15,7 +18,7 @@ while code < 8
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
   reset
-  ac lin 601 1meg 7meg
+  ac lin 301 1meg 7meg
   wrdata resp_p{$&code}.txt v(out_i) v(out_q)
 
   * a failed meas keeps its old value, so each one starts from a sentinel

@@ -65,7 +65,8 @@ SEARCH = ROOT / "benches" / "trim_search.ctl"
 MODEL_TOP = "complex_biquad_model"
 AMPLIFIERS = ["xin_i", "xin_q", "xca1_i", "xca1_q", "xca2_i", "xca2_q"]
 WIRES = ["n1i", "n1q", "n2i", "n2q", "out_i", "out_q"]
-SWEEP = "ac lin 601 1meg 7meg"
+SWEEP = "ac lin 301 1meg 7meg"
+MODEL_SETTLE = 6e-6
 TONE_SWEEP = "ac lin 3 2.9meg 3.1meg"
 RANGE = max(AMPLITUDES_UA) * 1e-6
 # both filters from code 0, driven in quadrature with ac 1
@@ -346,7 +347,9 @@ def characterisation_deck(name, cells, setup, corner_vdd):
 
     # harmonics at the linearity supply, drains swinging as in the filter
     control += [*(f"alterparam probe_{copy} = 0" for copy in copies)]
-    control += harmonic_runs(name, currents, corner_vdd)
+    # 6 us of settling, as the model bench had before the ca bench went to 30 us: at tt the fits'
+    # runs pass the drift check with it, and the longer runs doubled the time of the sign-off
+    control += harmonic_runs(name, currents, corner_vdd, settle=MODEL_SETTLE)
 
     text = fixture_deck(f"model bench, characterisation of {name}", cells, setup, f"{phases} {probes}", lines, control)
     outputs = [f"{name}_drive.txt"] + [f"{name}_output_{copy}.txt" for copy in copies]
