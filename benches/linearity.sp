@@ -27,7 +27,7 @@ while index < runs
   save out_i out_q
   * at most 3 ns a step, 111 points a period (measure.linearity wants 100); against 2 ns at tt
   * the 1% point moved from 0.8188 to 0.8195 uA and the THD at 5 uA from 4.3655 to 4.3638%,
-  * and the bench runs in two thirds of the time, well inside its ten minutes
+  * and the bench runs in two thirds of the time
   tran 1n 8u 0 3n
   wrdata lin_{$&number}.txt v(out_i) v(out_q)
   let index = index + 1

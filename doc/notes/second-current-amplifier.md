@@ -67,7 +67,52 @@ A longer lead on N1 recovers part of the slow corners and costs the fast ones, a
 | HD2 of the copies at those currents, 1.7 V | 1.5% (u at 20 uA) | 1.5 to 5.9% | at most 0.3% |
 | X-referred noise | 2.1 to 2.3 pA/rtHz | 3.2 to 3.7 pA/rtHz | 1.5 to 2 |
 
-The lag of the copies is larger than in the first design because the X stage and the copies are 1 um long, so that a copy's output conductance on a swinging node stays small against 1/R, and its line capacitance sets a low crossing; the lead is what cancels it. The 20-sample mismatch run (benches/ca_sigma.py) and the corners other than tt were run only on commit de2628a (note on the current-amplifier bench).
+The lag of the copies is larger than in the first design because the X stage and the copies are 1 um long, so that a copy's output conductance on a swinging node stays small against 1/R, and its line capacitance sets a low crossing; the lead is what cancels it. The corners are in the next section. The 20-sample mismatch run (benches/ca_sigma.py) was run on the cells of commit 71869cc, before the input amplifiers went behind 4 kOhm; its sigmas are in the note on image rejection under mismatch.
+
+## The ca bench at the five corners
+
+`signoff sim -j 1 signoff/cadbiquad.toml ca --corner C --samples 0` on the cells of commit 6594b44 (the input amplifiers behind 4 kOhm, note on image rejection under mismatch), ca1 on the core's schematic; ss_hot ran on the same circuit at commit fedcdbc, with its open X node swept to 2 GHz. The large-signal runs are at 1.7 V with the drains swinging as in the filter, and the lag change runs from 0.5 uA to 5 uA (in_i), 14 uA (ca1) and 20 uA (ca2).
+
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| in_i loop gain at 3 MHz | 12.4 | 7.8 | 14.8 | 9.8 | 15.9 |
+| ca1_i loop gain at 3 MHz | 7.11 | 4.91 | 8.06 | 6 | 8.68 |
+| ca1_q loop gain at 3 MHz | 7.15 | 4.95 | 8.1 | 6.04 | 8.72 |
+| ca2_i loop gain at 3 MHz | 7.8 | 6.36 | 8.61 | 6.66 | 9.63 |
+| ca2_q loop gain at 3 MHz | 7.83 | 6.41 | 8.64 | 6.7 | 9.67 |
+| in_i fu, MHz | 27.7 | 19.4 | 32.2 | 23.2 | 34.3 |
+| in_i fx / fu | 84.8 | 107 | 86.5 | 76.7 | 96 |
+| ca1_i fu, MHz | 22.1 | 15.3 | 25.2 | 18.6 | 27.3 |
+| ca1_i fx / fu | 27 | 36.6 | 26.7 | 25.3 | 30.8 |
+| ca2_i fu, MHz | 24.1 | 19.7 | 26.6 | 20.6 | 29.9 |
+| ca2_i fx / fu | 12.2 | 12.2 | 13.7 | 10.8 | 13.9 |
+| in_i phase margin, deg | 63.2 | 67.5 | 60.9 | 65.5 | 62.2 |
+| ca1_i phase margin, deg | 87.6 | 89.7 | 87.1 | 87.5 | 88.1 |
+| ca1_q phase margin, deg | 87.6 | 89.7 | 87.1 | 87.5 | 88.1 |
+| ca2_i phase margin, deg | 85.3 | 86.3 | 85.2 | 85.0 | 85.9 |
+| ca2_q phase margin, deg | 85.3 | 86.4 | 85.2 | 85.0 | 85.9 |
+| ca1, ca2: lag of the copies, deg | 6.84 to 8.29 | 8.32 to 11.81 | 6.20 to 7.23 | 7.93 to 9.96 | 5.52 to 6.69 |
+| the same after the lead, deg | -2.25 to 2.76 | -1.95 to 5.61 | -2.82 to 1.71 | -1.79 to 4.13 | -3.63 to 1.06 |
+| lag change with the sensed current, deg | -1.69 to 0.13 | -3.75 to -1.37 | -1.81 to 0.59 | -2.27 to 0.12 | -1.19 to 0.11 |
+| in_i: lag of the gain of 5, deg | 9.0 | 12.1 | 7.8 | 10.8 | 7.4 |
+| in_i: lag change to 5 uA, deg | -0.02 | -0.89 | 0.02 | -0.02 | -0.03 |
+| ca1 +6 against -6, gain % | -0.50 | -1.61 | +0.70 | -1.60 | +1.23 |
+| ca1 +6 against -6, phase deg | +0.60 | +0.92 | +0.49 | +0.82 | +0.48 |
+| ca2 +6 against -6, gain % | -1.53 | -2.68 | -0.70 | -2.61 | -0.22 |
+| ca2 +6 against -6, phase deg | +0.52 | +0.79 | +0.42 | +0.77 | +0.39 |
+| HD2 of the copies at 14 or 20 uA, % | 0.62 to 5.91 | 0.30 to 3.58 | 0.45 to 8.46 | 0.54 to 6.80 | 0.67 to 5.01 |
+| in_i X-referred noise, pA/rtHz | 3.39 | 2.93 | 4.02 | 3.47 | 3.10 |
+| ca1_i X-referred noise, pA/rtHz | 3.20 | 2.78 | 3.93 | 3.17 | 3.09 |
+| ca1_q X-referred noise, pA/rtHz | 3.19 | 2.77 | 3.93 | 3.16 | 3.09 |
+| ca2_i X-referred noise, pA/rtHz | 3.31 | 2.91 | 4.05 | 3.28 | 3.21 |
+| ca2_q X-referred noise, pA/rtHz | 3.30 | 2.90 | 4.05 | 3.27 | 3.21 |
+| in_i supply current, uA | 49.2 | 21.3 | 76.3 | 46.7 | 49.6 |
+| ca1_i supply current, uA | 89.5 | 39.7 | 141.9 | 83.1 | 91.6 |
+| ca1_q supply current, uA | 44.8 | 27.3 | 66.8 | 41.0 | 47.9 |
+| ca2_i supply current, uA | 125.4 | 64.5 | 197.6 | 117.9 | 132.1 |
+| ca2_q supply current, uA | 65.4 | 41.2 | 98.9 | 60.8 | 71.1 |
+
+Against the plan's targets every loop keeps its margin and fx stays at least 10 times fu, but the loop gain of ca1 and ca2 at 3 MHz (4.9 to 9.7) is far from 36 to 44, the lag after the lead spreads from -3.6 to +5.6 degrees over the corners against +-0.5, the lag moves by up to 3.8 degrees with the signal at ss_cold against 0.3, HD2 reaches 8.5% against 0.3%, and the X-referred noise is 2.8 to 4.1 pA/rtHz against 1.5 to 2. The supply current of every CA falls to 0.44 to 0.63 of tt at ss_cold, more than the bias current (0.69), as the replica sinks run short of headroom there (doc/headroom.rst), which is why ca1's loop gain falls to 4.9. Behind its 4 kOhm the input amplifier's loop gain is 7.8 to 15.9 and its lag 7.4 to 12.1 degrees, against 2.25 and 25 degrees at tt with 1 pF on gn.
 
 ## Power by branch
 
