@@ -257,7 +257,7 @@ The second design of the CA was reviewed before it was built, with a linear mode
      - A gate-sensing pair big enough for its noise puts its pole at X below the loop's crossing.
      - blocks linearity or noise
      - A pfet common gate at X, fed by a degenerated source and sunk on gn by a degenerated sink, so no net bias flows into X and its gm keeps the X pole high. The input CAs sit behind 4 kOhm from their pins, which keeps the source's 1 pF off X; they were first slowed by 1 pF on gn, whose 25 degrees of lag set most of the image under mismatch (note on image rejection under mismatch).
-     - ``ca`` at the five corners on the cells of commit 6594b44: fx at least 10 times fu in every CA; phase margin of the input loops 60.9 degrees at ff_hot and of every loop at least that (stability bench, sign-off run of 6594b44). The loop gain of ca1 and ca2 at 3 MHz is 6 to 10, not the 36 to 44 of the target, so the lag stays large.
+     - ``ca`` at the five corners on the cells of commit 6594b44: fx at least 10 times fu in every CA; phase margin of the input loops 60.9 degrees at ff_hot and of every loop at least that (stability bench, sign-off run of 371b513). The loop gain of ca1 and ca2 at 3 MHz is 6 to 10, not the 36 to 44 of the target, so the lag stays large.
    * - 38
      - The lead cancels the lag at one temperature only if Iq is held.
      - blocks the band at the slow corners and image rejection
@@ -272,4 +272,4 @@ The second design of the CA was reviewed before it was built, with a linear mode
      - The matching target contradicted the balance rule and let too many sets of 40 fail.
      - blocks image_rejection_mismatch
      - Targets of 0.85% on the input gain, 0.75% on ca1's common gain and 0.35% on the +-6's own copy; the gate-line fingers of ca1_i and ca1_q are drawn in common centroid. The X stages and copies are not yet sized for those targets.
-     - The 20-sample ``ca`` run on the cells of 71869cc gives copy sigmas of 2 to 8% (4.3% on the input gain); the linear image model (model/image.py) put 88% of the image power in the input CAs, and three attempts followed (note on image rejection under mismatch). image_rejection_mismatch in the sign-off run of 6594b44: 22.76 dB in the worst of 40 samples, median 31.20 dB, 12 below 30 dB; open.
+     - The 20-sample ``ca`` run on the cells of 71869cc gives copy sigmas of 2 to 8% (4.3% on the input gain); the linear image model (model/image.py) put 88% of the image power in the input CAs, and three attempts followed (note on image rejection under mismatch). image_rejection_mismatch in the sign-off run of 371b513: 22.76 dB in the worst of 40 samples, median 31.20 dB, 12 below 30 dB; open.

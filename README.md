@@ -14,29 +14,29 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 71869cc. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 371b513. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 32.5 dB | 28.1 dB | ss_cold | open |
-| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.820 MHz | 0.428 MHz | ss_hot | open |
-| gain at 3 MHz (the project's own row) | -1 to +1 dB | +0.42 dB | +3.64 dB | ss_hot | open |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 18.8 dB | sample 13 | open |
-| image rejection at typical (stretch) | at least 40 dB | 32.5 dB | | tt only | missed |
-| centre frequency after trim | 2.79 to 3.21 MHz | 3.079 MHz | 2.822 MHz | ss_cold | met |
-| attenuation at +5 MHz | at least 20 dB | 24.3 dB | 20.5 dB | ff_cold | met |
-| attenuation at +6 MHz (stretch) | at least 30 dB | 31.6 dB | 27.4 dB | ff_cold | missed |
-| largest trim step | at most 12% | 13.91% | 15.15% | ss_cold | open |
-| trim cover of 3 MHz | at least 0% | 30.8% | -1.35% | ss_hot | open |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 7.90 nA | 10.74 nA | ss_cold | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | 0.819 uA | 0.512 uA | ss_hot | open |
-| supply power, idle | at most 0.8 mW | 0.781 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 40.3 dB | 36.4 dB | ss_hot | met |
-| phase margin of every CA loop | at least 55 deg | 73.9 deg | 68.8 deg | ff_hot | met |
+| image rejection at 3 MHz | at least 35 dB | 32.8 dB | 29.7 dB | ss_cold | open |
+| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.823 MHz | 0.404 MHz | ss_hot | open |
+| gain at 3 MHz (the project's own row) | -1 to +1 dB | -0.81 dB | +2.71 dB | ss_hot | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB |  | 22.8 dB | sample 36 | open |
+| image rejection at typical (stretch) | at least 40 dB | 32.8 dB | | tt only | missed |
+| centre frequency after trim | 2.79 to 3.21 MHz | 3.091 MHz | 2.826 MHz | ss_cold | met |
+| attenuation at +5 MHz | at least 20 dB | 23.8 dB | 20.4 dB | ff_cold | met |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 30.8 dB | 27.3 dB | ff_cold | missed |
+| largest trim step | at most 12% | 13.80% | 15.15% | ss_hot | open |
+| trim cover of 3 MHz | at least 0% | 30.78% | -0.75% | ss_hot | open |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 8.83 nA | 10.93 nA | ff_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | 0.938 uA | 0.570 uA | ss_hot | open |
+| supply power, idle | at most 0.8 mW | 0.779 mW | | tt only | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 40.8 dB | 35.3 dB | ss_cold | met |
+| phase margin of every CA loop | at least 55 deg | 63.2 deg | 60.9 deg | ff_hot | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
-| model against transistors, centre frequency | at most 3% | 0.68% | | tt only | met |
+| model against transistors, centre frequency | at most 3% | 1.08% | | tt only | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.43 to 1.05 MHz, met the separation row at every corner and raised the 1% THD point from 0.08 to 0.51 uA at worst, at 0.781 mW. Its loop gain at 3 MHz is only 7 to 8, so the copies lag 7 to 8 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.8 degrees, which sets the image rejection. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.40 to 1.09 MHz, met the separation row at every corner and raised the 1% THD point from 0.08 to 0.57 uA at worst, at 0.779 mW. Its loop gain at 3 MHz is only 5 to 10 in ca1 and ca2, so the copies lag 6 to 12 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.7 degrees, which sets the image rejection. The input CAs sit behind 4 kOhm from their pins, which raised the worst mismatch sample from 18.8 to 22.8 dB and the median from 27.4 to 31.2 dB (doc/notes/image-rejection-mismatch.md) and costs 0.9 nA of noise at tt. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 

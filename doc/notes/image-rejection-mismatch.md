@@ -31,7 +31,7 @@ Each attempt is `signoff sim -j 4 signoff/cadbiquad.toml response --corner tt --
 | 2 | 1, with the input X stage and copies twice as wide at the same current (iq = 1) and 0.6 pF on gn instead of 1 pF | 23.14 dB | 27.95 dB | 32.21 dB, 0.819 MHz, +0.86 dB; phase margin of in_i 58.5 deg at ff_hot |
 | 3 | 1, with 4 kOhm of res_high_po between each pin and X and no capacitor on gn | 27.83 dB | 31.92 dB | 32.78 dB, 0.823 MHz, -0.81 dB; phase margin of in_i 60.9 deg at ff_hot |
 
-Attempt 2 widened the devices by two, which divides a finger's threshold spread by only 1.4, and kept the slow input loop. Attempt 3 takes the source's 1 pF off X, so the input loop needs no compensation and its lag, and the spread of that lag, falls. With the core extracted, attempt 3 also gave 29.71, 31.11 and 35.07 dB of nominal image rejection at ss_cold, ss_hot and ff_cold (28.13, 30.65 and 34.69 before), bands of 0.551, 0.404 and 1.087 MHz and gains of -0.43, +2.71 and -2.67 dB (`signoff sim -j 1 signoff/cadbiquad.toml response --corner C --samples 0`). The 4 kOhm takes a fifth of the input current at 3 MHz, so every gain is about 1.2 dB lower, which centres the spread of the gain row. Attempt 3 is built. In the sign-off run of commit 6594b44 (`.ci/run` on a clean clone) the 40 samples give 22.76 dB at the worst (sample 36), a median of 31.20 dB and 12 samples below 30 dB, against 18.76 dB, 27.41 dB and 26 before. The 4 kOhm also raised the input-referred noise at tt from 7.90 to 8.83 nA, since it takes a fifth of the signal ahead of the input gain, and the separation at ss_cold fell from 37.63 to 35.34 dB.
+Attempt 2 widened the devices by two, which divides a finger's threshold spread by only 1.4, and kept the slow input loop. Attempt 3 takes the source's 1 pF off X, so the input loop needs no compensation and its lag, and the spread of that lag, falls. With the core extracted, attempt 3 also gave 29.71, 31.11 and 35.07 dB of nominal image rejection at ss_cold, ss_hot and ff_cold (28.13, 30.65 and 34.69 before), bands of 0.551, 0.404 and 1.087 MHz and gains of -0.43, +2.71 and -2.67 dB (`signoff sim -j 1 signoff/cadbiquad.toml response --corner C --samples 0`). The 4 kOhm takes a fifth of the input current at 3 MHz, so every gain is about 1.2 dB lower, which centres the spread of the gain row. Attempt 3 is built. In the sign-off run of commit 371b513 (`.ci/run` on a clean clone) the 40 samples give 22.76 dB at the worst (sample 36), a median of 31.20 dB and 12 samples below 30 dB, against 18.76 dB, 27.41 dB and 26 before. The 4 kOhm also raised the input-referred noise at tt from 7.90 to 8.83 nA, since it takes a fifth of the signal ahead of the input gain, and the separation at ss_cold fell from 37.63 to 35.34 dB.
 
 ## Reach
 

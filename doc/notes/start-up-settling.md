@@ -16,4 +16,4 @@ None is built. The figure stands in signoff/pending as startup_settling. A start
 
 ## The second design's gp lines
 
-In the second current amplifier gp takes its DC from a replica through 1.39 MOhm (xrb, res_high_po 0.35 by 1500 um) into the 2 to 4 pF of the coupling capacitor, a time constant of 3 to 7 us. startup_offset_mv is 5.1 mV at tt and 11.4 mV at ss_cold in the sign-off run of commit 6594b44, and after a large signal the input amplifier's copies still drift by 0.2% per 2 us window 20 us later at ss_cold (the ca bench now settles 30 us). One attempt shortened xrb to 320 um (about 0.3 MOhm). At ss_cold with integrator_core extracted (`signoff sim -j 1 signoff/cadbiquad.toml response --corner ss_cold --samples 0`, and the same for startup and ca) startup_offset_mv fell to 5.86 mV and the ca bench settled in 12 us, but the faster coupling changed the copies' lag: the code went from 1 to 0, the band from 0.536 to 0.489 MHz, the gain from -0.24 to -1.07 dB and the trim cover from 7.5 to 2.3%. It was not kept without a run at the other corners; the row stands in signoff/pending as startup_settling.
+In the second current amplifier gp takes its DC from a replica through 1.39 MOhm (xrb, res_high_po 0.35 by 1500 um) into the 2 to 4 pF of the coupling capacitor, a time constant of 3 to 7 us. startup_offset_mv is 5.1 mV at tt and 11.4 mV at ss_cold in the sign-off run of commit 371b513, and after a large signal the input amplifier's copies still drift by 0.2% per 2 us window 20 us later at ss_cold (the ca bench now settles 30 us). One attempt shortened xrb to 320 um (about 0.3 MOhm). At ss_cold with integrator_core extracted (`signoff sim -j 1 signoff/cadbiquad.toml response --corner ss_cold --samples 0`, and the same for startup and ca) startup_offset_mv fell to 5.86 mV and the ca bench settled in 12 us, but the faster coupling changed the copies' lag: the code went from 1 to 0, the band from 0.536 to 0.489 MHz, the gain from -0.24 to -1.07 dB and the trim cover from 7.5 to 2.3%. It was not kept without a run at the other corners; the row stands in signoff/pending as startup_settling.
