@@ -85,7 +85,15 @@ STEP = 1 / TONE / 256
 # the capacitors that hold the gate lines for the pole at x stay in every run, negligible until then
 HOLD_OFF = 1e-21
 
-SOURCE = ["rsource source mid 20k noisy=0", "csource source mid 1p"]
+SOURCE = ["rsource {node} mid 20k noisy=0", "csource {node} mid 1p"]
+
+
+def source_at(node):
+    """The bench's signal source, a current into node with the source's 20 kOhm and 1 pF there."""
+    drive = "iin mid inject dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})"
+    return [drive, f"vinject inject {node} dc 0", *(line.format(node=node) for line in SOURCE)]
+
+
 LOAD = ["rl{name} {node} mid 2k noisy=0", "cl{name} {node} mid 0.5p"]
 
 
@@ -254,7 +262,7 @@ def fixture(netlist, instance):
         if resistors:
             raise MeasureError(f"{instance}: x is the pin {x_node} and has a resistor")
         own, chain, driver, reference = x_node, [], "iin", "i(vinject)"
-        bench += ["iin mid inject dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})", "vinject inject source dc 0", *SOURCE]
+        bench += source_at("source")
     else:
         if len(resistors) != 1:
             raise MeasureError(f"{instance}: {len(resistors)} resistors on x, expected one")
@@ -263,8 +271,7 @@ def fixture(netlist, instance):
             # a resistor between the pin and x: the source drives the pin, as in the filter
             driver, reference = "iin", "i(vinject)"
             bench += [segment.line({own: "pin", x_node: "source"}) for segment in chain]
-            bench += ["iin mid inject dc 0 ac {drive_ac} sin(0 {drive_amplitude} " + f"{TONE:g})", "vinject inject pin dc 0"]
-            bench += [line.replace(" source ", " pin ") for line in SOURCE]
+            bench += source_at("pin")
         else:
             driver, reference = "vdrive", "v(drive)"
             bench += [segment.line({own: "drive", x_node: "source"}) for segment in chain]
