@@ -273,3 +273,21 @@ The second design of the CA was reviewed before it was built, with a linear mode
      - blocks image_rejection_mismatch
      - Targets of 0.85% on the input gain, 0.75% on ca1's common gain and 0.35% on the +-6's own copy; the gate-line fingers of ca1_i and ca1_q are drawn in common centroid. The X stages and copies are not yet sized for those targets.
      - The 20-sample ``ca`` run on the cells of 71869cc gives copy sigmas of 2 to 8% (4.3% on the input gain); the linear image model (model/image.py) put 88% of the image power in the input CAs, and three attempts followed (note on image rejection under mismatch). image_rejection_mismatch in the sign-off run of 371b513: 22.76 dB in the worst of 40 samples, median 31.20 dB, 12 below 30 dB; open.
+
+Findings on the finished second design
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 28 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 41
+     - Tone and image ran together, so image turned into +3 MHz counted as tone: 40.84 dB at tt against 32.78 dB of image rejection.
+     - false pass
+     - Tone and image in separate runs, each output compared.
+     - separation rows, open; note on the separation measurement.

@@ -17,8 +17,8 @@ def test_ngspice_ac_file(cases):
 def test_ngspice_noise_and_transient_files(cases):
     frequency, density = read_noise(cases / "passive" / "noise_ip_i.txt")
     assert len(frequency) == len(density) == 11
-    time, out_i, out_q = read_transient(cases / "passive" / "sep.txt")
-    assert time[0] == 0 and time[-1] == pytest.approx(2.6667e-6)
+    time, out_i, out_q = read_transient(cases / "passive" / "sep_tone.txt")
+    assert time[0] == 0 and time[-1] == pytest.approx(16e-6) and len(time) == 1601
     assert np.mean(out_i) == pytest.approx(0.5e-6 * 1e3, rel=3e-2)
     assert np.mean(out_q) == pytest.approx(0.5e-6 * 2e3, rel=3e-2)
 

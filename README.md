@@ -31,12 +31,12 @@ The table gives the worst figure over the five corners of the specification, fro
 | input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 8.83 nA | 10.93 nA | ff_hot | open |
 | input at 1% THD, 1.7 V | at least 5 uA peak | 0.938 uA | 0.570 uA | ss_hot | open |
 | supply power, idle | at most 0.8 mW | 0.779 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 40.8 dB | 35.3 dB | ss_cold | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 32.8 dB | 29.8 dB | ss_cold | open |
 | phase margin of every CA loop | at least 55 deg | 63.2 deg | 60.9 deg | ff_hot | met |
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
 | model against transistors, centre frequency | at most 3% | 1.08% | | tt only | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.40 to 1.09 MHz, met the separation row at every corner and raised the 1% THD point from 0.08 to 0.57 uA at worst, at 0.779 mW. Its loop gain at 3 MHz is only 5 to 10 in ca1 and ca2, so the copies lag 6 to 12 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.7 degrees, which sets the image rejection. The input CAs sit behind 4 kOhm from their pins, which raised the worst mismatch sample from 18.8 to 22.8 dB and the median from 27.4 to 31.2 dB (doc/notes/image-rejection-mismatch.md) and costs 0.9 nA of noise at tt. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.40 to 1.09 MHz and raised the 1% THD point from 0.08 to 0.57 uA at worst, at 0.779 mW. Its loop gain at 3 MHz is only 5 to 10 in ca1 and ca2, so the copies lag 6 to 12 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.7 degrees, which sets the image rejection. The separation transient counts on each output all that the image puts at 3 MHz, as the image rejection row does, and reads within 0.06 dB of it. The input CAs sit behind 4 kOhm from their pins, which raised the worst mismatch sample from 18.8 to 22.8 dB and the median from 27.4 to 31.2 dB (doc/notes/image-rejection-mismatch.md) and costs 0.9 nA of noise at tt. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 
@@ -119,4 +119,5 @@ The sign-off is the `signoff` command, a tool that the project needs and does no
 - doc/notes/finger-models.md: why every transistor is written one line a finger.
 - doc/notes/behavioural-model.md: the Verilog-A model, its fit and the model bench, with the long records.
 - doc/notes/trim-range.md and doc/notes/extracted-damping.md: the trim range on the drawn core, and the damping of the filter with the core extracted.
+- doc/notes/separation-measurement.md: how the separation transient counts the image on each output.
 - doc/notes/linearity-sweep.md and doc/notes/start-up-settling.md: the linearity sweep from 0.05 uA, and the late start of the bias at ss_cold.
