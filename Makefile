@@ -36,6 +36,7 @@ signoff: layout model
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	python3 benches/results.py codes signoff/cadbiquad.toml build/signoff/cadbiquad || status=1; \
+	python3 benches/results.py codes signoff/cadbiquad_schematic.toml build/signoff/cadbiquad_schematic || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

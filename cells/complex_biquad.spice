@@ -22,7 +22,7 @@ xin_q4 n1q gpiq gniq vcpiq vcniq vdd vss ca_out_ninv10
 xcore vdd vss vcm ib2 ib3 n1i n1q n2i n2q trim0 trim1 trim2 integrator_core
 
 * second integrator, i path: one resistor and one capacitor equal to the core's 8 segments and 18 units
-xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=217.8
+xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=216.71
 xrs2_i n2i c2i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 xc2_i c2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xt2_i c2i vss trim0 trim1 trim2 trim_bank
@@ -33,7 +33,7 @@ xca2_i_6 n2q gp2i gn2i vcp2i vcn2i vdd vss ca_out_ninv12
 xca2_i_o out_i gp2i gn2i vcp2i vcn2i vdd vss ca_out_ninv1 wf=0.5
 
 * second integrator, q path
-xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=217.8
+xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=216.71
 xrs2_q n2q c2q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 xc2_q c2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xt2_q c2q vss trim0 trim1 trim2 trim_bank

@@ -3,18 +3,19 @@
 .subckt integrator_core vdd vss vcm ib_i ib_q n1i n1q n2i n2q trim0 trim1 trim2
 
 * i path
-* r as eight segments interleaved with the other path's, 24.95 kohm at tt (3.2% above the
-* first cut) with the fixed part at 18 units, so that the eight codes reach 3 mhz at ss_hot
-* and at ff_cold (note on the trim range); 26.12 um a segment, as the seven added contact
-* heads make the chain equal to the second integrator's one 217.8 um resistor
-xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+* r as eight segments interleaved with the other path's, 24.83 kohm at tt with the fixed part
+* at 18 units (note on the trim range). r sits 0.5% below the value that centred the codes on
+* the drawn core, so that code 0 also centres within 7% of 3 mhz at ss_hot with the core on its
+* schematic (note on the schematic centre and attenuation); 25.99 um a segment, as the seven
+* added contact heads make the chain equal to the second integrator's one 216.71 um resistor
+xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=25.99
 * 18 units of the capacitor array: each trim bit's first step is then 2/18 of the fixed part
 xc1_i1 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i2 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
@@ -42,18 +43,19 @@ xca1_i_1 n2i gp1i gn1i vcp1i vcn1i vdd vss ca_out_ninv2
 xca1_i_6 n1q gp1i gn1i vcp1i vcn1i vdd vss ca_out_ninv12
 
 * q path
-* r as eight segments interleaved with the other path's, 24.95 kohm at tt (3.2% above the
-* first cut) with the fixed part at 18 units, so that the eight codes reach 3 mhz at ss_hot
-* and at ff_cold (note on the trim range); 26.12 um a segment, as the seven added contact
-* heads make the chain equal to the second integrator's one 217.8 um resistor
-xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+* r as eight segments interleaved with the other path's, 24.83 kohm at tt with the fixed part
+* at 18 units (note on the trim range). r sits 0.5% below the value that centred the codes on
+* the drawn core, so that code 0 also centres within 7% of 3 mhz at ss_hot with the core on its
+* schematic (note on the schematic centre and attenuation); 25.99 um a segment, as the seven
+* added contact heads make the chain equal to the second integrator's one 216.71 um resistor
+xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=25.99
 * 18 units of the capacitor array: each trim bit's first step is then 2/18 of the fixed part
 xc1_q1 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q2 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26

@@ -291,3 +291,8 @@ Findings on the finished second design
      - false pass
      - Tone and image in separate runs, each output compared.
      - separation rows, open; note on the separation measurement.
+   * - 42
+     - Schematic rows were judged only extracted: on the schematic code 0 centred at 2.7875 MHz (ss_hot), and ff_cold gave 19.76 dB at +5 MHz.
+     - binding rows missed
+     - R 0.5% lower.
+     - cadbiquad_schematic; attenuation open after five attempts.

@@ -1,6 +1,7 @@
-"""Writes doc/datasheet_tables.rst from the folder of one sign-off run of signoff/cadbiquad.toml.
+"""Writes doc/datasheet_tables.rst from the folders of one sign-off run of signoff/cadbiquad.toml and,
+where given, of signoff/cadbiquad_schematic.toml from the same commit.
 
-    python3 doc/tables.py build/signoff/cadbiquad COMMIT > doc/datasheet_tables.rst
+    python3 doc/tables.py build/signoff/cadbiquad COMMIT [build/signoff/cadbiquad_schematic] > doc/datasheet_tables.rst
 """
 
 import re
@@ -15,6 +16,7 @@ from benches.results import ResultsError, applied_codes, corner_points, load_con
 
 SPECIFICATION = ROOT / "signoff" / "cadbiquad.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "cadbiquad.toml"
+OWN_ROWS = ROOT / "signoff" / "common" / "filter.toml"
 CODES = range(8)
 SEARCH = re.compile(r"^search code (\d) centre (\S+)$", re.M)
 MODEL = re.compile(r"^\s*fc_model_code(\d)_mhz\s*=\s*(\S+)", re.M)
@@ -28,7 +30,7 @@ def fail(message):
 def specification():
     with open(SPECIFICATION, "rb") as stream:
         table = tomllib.load(stream)
-    with open(CONFIGURATION, "rb") as stream:
+    with open(OWN_ROWS, "rb") as stream:
         own = tomllib.load(stream)
     return [corner["name"] for corner in table["corner"]], table["spec"] + own.get("spec", [])
 
@@ -174,8 +176,8 @@ def model(run):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        fail("usage: python3 doc/tables.py RUN COMMIT")
+    if len(arguments) not in (2, 3):
+        fail("usage: python3 doc/tables.py RUN COMMIT [SCHEMATIC_RUN]")
     run, commit = Path(arguments[0]), arguments[1]
     corners, rows = specification()
     values = read_values(run / "spec" / "values.csv")
@@ -183,6 +185,12 @@ def main(arguments):
     text += ["Rows at each corner", "~~~~~~~~~~~~~~~~~~~", ""]
     text += results(corners, rows, values)
     text += mismatch(rows, values)
+    if len(arguments) == 3:
+        schematic = read_values(Path(arguments[2]) / "spec" / "values.csv")
+        text += ["Rows on the schematic", "~~~~~~~~~~~~~~~~~~~~~", ""]
+        text += ["The same rows with integrator_core simulated from its schematic.", ""]
+        text += results(corners, rows, schematic)
+        text += mismatch(rows, schematic)
     text += ["Trim codes", "~~~~~~~~~~", ""]
     text += ["Centre frequency of each code (midpoint of the outer -3 dB edges of out_i); * marks the code that the search applies.", ""]
     text += trim(corners, run)

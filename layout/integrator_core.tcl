@@ -23,7 +23,7 @@ set unit 16.26
 
 # resistor segments: i then q, in the order ABBA ABBA
 set segments {i q q i i q q i i q q i i q q i}
-set segment_length 26.12
+set segment_length 25.99
 
 set grid_step 0.005
 

@@ -9,26 +9,26 @@ capacitor units and resistor segments of the drawn core against the second integ
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 
-* single devices: the 69.66 um fixed capacitor and 217.8 um resistor of n2 in complex_biquad,
+* single devices: the 69.66 um fixed capacitor and 216.71 um resistor of n2 in complex_biquad,
 * and the first cut's bit 0 of one 23 um device
 xfixed_old fixed_old 0 sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xbit_old bit_old 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xr_old r_old 0 0 sky130_fd_pr__res_high_po w=2.85 l=217.8
+xr_old r_old 0 0 sky130_fd_pr__res_high_po w=2.85 l=216.71
 vfixed_old fixed_old 0 dc 0 ac 1
 vbit_old bit_old 0 dc 0 ac 1
 vr_old r_old 0 dc 1
 
-* drawn core: units of 16.26 um, 18 for the fixed part and 2 for bit 0, and eight 26.12 um segments
+* drawn core: units of 16.26 um, 18 for the fixed part and 2 for bit 0, and eight 25.99 um segments
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 vunit unit 0 dc 0 ac 1
-xr1 r0 r1 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr2 r1 r2 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr3 r2 r3 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr4 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr5 r4 r5 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr6 r5 r6 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr7 r6 r7 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr8 r7 0 0 sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1 r0 r1 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr2 r1 r2 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr3 r2 r3 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr4 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr5 r4 r5 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr6 r5 r6 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr7 r6 r7 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr8 r7 0 0 sky130_fd_pr__res_high_po w=2.85 l=25.99
 vr_new r0 0 dc 1
 
 .control

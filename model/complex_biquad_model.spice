@@ -13,14 +13,14 @@ xri_q in_q xiq vss sky130_fd_pr__res_high_po w=2.85 l=33.5
 nin_q xiq vcm n1q vcm vcm vcm in_q_model
 
 * first integrators, the drawn core's eight segments, and 18 units behind the lead resistor
-xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_i8 r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_i1 n1i r1i1 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i2 r1i1 r1i2 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i3 r1i2 r1i3 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i4 r1i3 r1i4 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i5 r1i4 r1i5 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i6 r1i5 r1i6 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i7 r1i6 r1i7 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_i8 r1i7 x1i vss sky130_fd_pr__res_high_po w=2.85 l=25.99
 xc1_i1 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i2 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_i3 c1i vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
@@ -43,14 +43,14 @@ xrs1_i n1i c1i vss sky130_fd_pr__res_high_po w=2.85 l=5
 xt1_i c1i vss trim0 trim1 trim2 trim_bank
 nca1_i x1i vcm n1i n2i n1q vcm ca1_i_model
 
-xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=26.12
-xr1_q8 r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=26.12
+xr1_q1 n1q r1q1 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q2 r1q1 r1q2 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q3 r1q2 r1q3 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q4 r1q3 r1q4 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q5 r1q4 r1q5 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q6 r1q5 r1q6 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q7 r1q6 r1q7 vss sky130_fd_pr__res_high_po w=2.85 l=25.99
+xr1_q8 r1q7 x1q vss sky130_fd_pr__res_high_po w=2.85 l=25.99
 xc1_q1 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q2 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
 xc1_q3 c1q vss sky130_fd_pr__cap_mim_m3_1 w=16.26 l=16.26
@@ -74,13 +74,13 @@ xt1_q c1q vss trim0 trim1 trim2 trim_bank
 nca1_q x1q vcm n1q n2q n1i vcm ca1_q_model
 
 * second integrators, the capacitor behind the lead resistor
-xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=217.8
+xr2_i n2i x2i vss sky130_fd_pr__res_high_po w=2.85 l=216.71
 xrs2_i n2i c2i vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 xc2_i c2i vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xt2_i c2i vss trim0 trim1 trim2 trim_bank
 nca2_i x2i vcm n2i n1i n2q out_i ca2_i_model
 
-xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=217.8
+xr2_q n2q x2q vss sky130_fd_pr__res_high_po w=2.85 l=216.71
 xrs2_q n2q c2q vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 xc2_q c2q vss sky130_fd_pr__cap_mim_m3_1 w=69.66 l=69.66
 xt2_q c2q vss trim0 trim1 trim2 trim_bank

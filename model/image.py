@@ -28,7 +28,7 @@ import sys
 import numpy as np
 
 TONE = 3e6
-R = 24.95e3
+R = 24.83e3
 # the capacitor that puts the centre at 3 MHz: 6 u over C V = j w V at w = 6 / (R C)
 C = 6 / (2 * math.pi * TONE * R)
 INPUT_GAIN = 5

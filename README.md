@@ -36,6 +36,8 @@ The table gives the worst figure over the five corners of the specification, fro
 | bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
 | model against transistors, centre frequency | at most 3% | 1.08% | | tt only | met |
 
+`signoff run signoff/cadbiquad_schematic.toml` runs the same rows and benches with integrator_core from its schematic, as the specification states the centre frequency, the attenuation at +5 MHz, the mismatch run and the noise. There the attenuation at +5 MHz fails at ff_cold with 19.60 dB, because the lead of N1, set for the lag of the drawn core, over-damps the poles at the fast corners (doc/notes/schematic-centre-and-attenuation.md). R sits 0.5% below the value that centred the codes on the drawn core, so that code 0 also centres within 7% of 3 MHz at ss_hot on the schematic.
+
 The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.40 to 1.09 MHz and raised the 1% THD point from 0.08 to 0.57 uA at worst, at 0.779 mW. Its loop gain at 3 MHz is only 5 to 10 in ca1 and ca2, so the copies lag 6 to 12 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.7 degrees, which sets the image rejection. The separation transient counts on each output all that the image puts at 3 MHz, as the image rejection row does, and reads within 0.06 dB of it. The input CAs sit behind 4 kOhm from their pins, which raised the worst mismatch sample from 18.8 to 22.8 dB and the median from 27.4 to 31.2 dB (doc/notes/image-rejection-mismatch.md) and costs 0.9 nA of noise at tt. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
@@ -77,7 +79,7 @@ The original design ran from +/-1.5 V with 1 kOhm resistors and 320 pF capacitor
 | change | reason |
 |---|---|
 | single 1.8 V supply with a mid-rail vcm from midrail_ref | one supply in the microcontroller |
-| R = 24.95 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.69 pF MIM plus trim and parasitics, 18 units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
+| R = 24.83 kOhm (res_high_po, 2.85 um wide, eight segments in the drawn core), C = 9.69 pF MIM plus trim and parasitics, 18 units of 0.539 pF in the drawn core | small capacitors and drive currents; the wide poly keeps its width error out of the RC spread, and units keep the drawn pair in common centroid |
 | input gain of 5, each input CA behind 4 kOhm from its pin | the gain divides the noise of every later CA and R at the input, and makes up the share of the input current that the source's 20 kOhm and 1 pF and the 4 kOhm take at 3 MHz; the 4 kOhm keeps the source's capacitance off X, so the input loop needs no compensation and its lag and the spread of that lag under mismatch stay small (doc/notes/image-rejection-mismatch.md) |
 | class-AB CAs with a common-gate input, gp coupled to gn and set by a replica at DC | swing of many times the quiescent current; the two gate lines need no floating control, which a 1.7 V supply at -40 C leaves no room for (doc/notes/second-current-amplifier.md) |
 | a lead resistor in series with every integrating capacitor | cancels the common lag of the copies at 3 MHz; Rs/R is fixed, so the lead angle is fixed after the trim |
@@ -120,4 +122,5 @@ The sign-off is the `signoff` command, a tool that the project needs and does no
 - doc/notes/behavioural-model.md: the Verilog-A model, its fit and the model bench, with the long records.
 - doc/notes/trim-range.md and doc/notes/extracted-damping.md: the trim range on the drawn core, and the damping of the filter with the core extracted.
 - doc/notes/separation-measurement.md: how the separation transient counts the image on each output.
+- doc/notes/schematic-centre-and-attenuation.md: the rows with integrator_core on its schematic, and the attempts on the attenuation at +5 MHz there.
 - doc/notes/linearity-sweep.md and doc/notes/start-up-settling.md: the linearity sweep from 0.05 uA, and the late start of the bias at ss_cold.

@@ -51,13 +51,13 @@ Bottom plates meet metal3 tracks in the gap to the right of their column, one tr
 
 ## Resistors
 
-Each R is eight series segments of res_high_po 2.85 by 26.12 um, interleaved as ABBA ABBA with the other path's, so that both have the same centroid and the same number of segments and bends. The seven extra contact heads add 115 Ohm each, so the segments are shorter than 217.8/8 um and the chain keeps the value of the single 217.8 um resistor of N2 in complex_biquad. The schematic carries the same eight segments. The first drawing had 25.275 um segments (24.18 kOhm); the note on the trim range gives the reason for the change.
+Each R is eight series segments of res_high_po 2.85 by 25.99 um, interleaved as ABBA ABBA with the other path's, so that both have the same centroid and the same number of segments and bends. The seven extra contact heads add 115 Ohm each, so the segments are shorter than 216.71/8 um and the chain keeps the value of the single 216.71 um resistor of N2 in complex_biquad. The schematic carries the same eight segments. The first drawing had 25.275 um segments (24.18 kOhm); the notes on the trim range and on the schematic centre and attenuation give the reasons for the changes.
 
-| corner | one 217.8 um device | eight segments |
+| corner | one 216.71 um device | eight segments |
 |---|---|---|
-| typical, 27 C | 24.951 kOhm | -0.02% |
-| low, -40 C | 20.665 kOhm | +0.17% |
-| high, 85 C | 29.352 kOhm | -0.16% |
+| typical, 27 C | 24.827 kOhm | +0.01% |
+| low, -40 C | 20.562 kOhm | +0.19% |
+| high, 85 C | 29.206 kOhm | -0.14% |
 
 The figures come from `ngspice -b layout/values.sp` with the resistor parameter files swapped as for the capacitors. The I chain ends on the outer segments (x1i on the left, n1i on the right) and the Q chain on the next ones in. Neighbouring segments join on metal1 and the others on metal2.
 
