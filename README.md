@@ -14,31 +14,31 @@ cadbiquad is a second-order complex bandpass filter for the low-IF receiver of a
 
 ## Results
 
-The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit 371b513. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
+The table gives the worst figure over the five corners of the specification, from `signoff run signoff/cadbiquad.toml` as `.ci/run` ran it on a clean clone of commit f759023. integrator_core is simulated extracted from its drawn layout in every row, and every other block from its schematic, with each transistor written one line a finger. The last three columns come from `signoff run signoff/cadbiquad_schematic.toml` in the same run, with integrator_core from its schematic. The datasheet (doc/datasheet.rst) gives every corner, the trim table, the plots and the model. Rows marked open stand in signoff/pending with their reason.
 
-| row | limit | tt | worst | where | status |
-|---|---|---|---|---|---|
-| image rejection at 3 MHz | at least 35 dB | 32.8 dB | 29.7 dB | ss_cold | open |
-| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.823 MHz | 0.404 MHz | ss_hot | open |
-| gain at 3 MHz (the project's own row) | -1 to +1 dB | -0.81 dB | +2.71 dB | ss_hot | open |
-| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB |  | 22.8 dB | sample 36 | open |
-| image rejection at typical (stretch) | at least 40 dB | 32.8 dB | | tt only | missed |
-| centre frequency after trim | 2.79 to 3.21 MHz | 3.091 MHz | 2.826 MHz | ss_cold | met |
-| attenuation at +5 MHz | at least 20 dB | 23.8 dB | 20.4 dB | ff_cold | met |
-| attenuation at +6 MHz (stretch) | at least 30 dB | 30.8 dB | 27.3 dB | ff_cold | missed |
-| largest trim step | at most 12% | 13.80% | 15.15% | ss_hot | open |
-| trim cover of 3 MHz | at least 0% | 30.78% | -0.75% | ss_hot | open |
-| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 8.83 nA | 10.93 nA | ff_hot | open |
-| input at 1% THD, 1.7 V | at least 5 uA peak | 0.938 uA | 0.570 uA | ss_hot | open |
-| supply power, idle | at most 0.8 mW | 0.779 mW | | tt only | met |
-| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 32.8 dB | 29.8 dB | ss_cold | open |
-| phase margin of every CA loop | at least 55 deg | 63.2 deg | 60.9 deg | ff_hot | met |
-| bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met |
-| model against transistors, centre frequency | at most 3% | 1.08% | | tt only | met |
+| row | limit | tt | worst | where | status | schematic worst | where | status |
+|---|---|---|---|---|---|---|---|---|
+| image rejection at 3 MHz | at least 35 dB | 32.8 dB | 29.8 dB | ss_cold | open | 34.7 dB | ss_cold | open |
+| -3 dB band (the project's own row) | 0.9 to 1.1 MHz | 0.818 MHz | 0.396 MHz | ss_hot | open | 0.730 MHz | ss_hot | open |
+| gain at 3 MHz (the project's own row) | -1 to +1 dB | -0.85 dB | +2.72 dB | ss_hot | open | -3.28 dB | ff_cold | open |
+| image rejection, 40 mismatch samples at 1.7 V | at least 30 dB | | 25.3 dB | sample 3 | open | 27.0 dB | sample 23 | open |
+| image rejection at typical (stretch) | at least 40 dB | 32.8 dB | | tt only | missed | 37.5 dB | tt only | missed |
+| centre frequency after trim | 2.79 to 3.21 MHz | 3.108 MHz | 2.844 MHz | ss_cold | met | 2.801 MHz | ss_hot | met |
+| attenuation at +5 MHz | at least 20 dB | 23.6 dB | 20.2 dB | ff_cold | met | 19.6 dB | ff_cold | open |
+| attenuation at +6 MHz (stretch) | at least 30 dB | 30.6 dB | 27.1 dB | ff_cold | missed | 26.2 dB | ff_cold | missed |
+| largest trim step | at most 12% | 13.87% | 15.12% | ss_hot | open | 11.50% | ss_cold | met |
+| trim cover of 3 MHz | at least 0% | 30.44% | -0.18% | ss_hot | open | -6.63% | ss_hot | open |
+| input-referred noise, 2.5 to 3.5 MHz | at most 5 nA rms | 8.79 nA | 10.90 nA | ff_hot | open | 12.38 nA | ff_hot | open |
+| input at 1% THD, 1.7 V | at least 5 uA peak | 0.941 uA | 0.568 uA | ss_hot | open | 0.867 uA | ss_hot | open |
+| supply power, idle | at most 0.8 mW | 0.779 mW | | tt only | met | 0.779 mW | tt only | met |
+| separation of a +3 MHz tone from a -3 MHz image | at least 35 dB | 32.8 dB | 29.9 dB | ss_cold | open | 34.6 dB | ss_cold | open |
+| phase margin of every CA loop | at least 55 deg | 63.2 deg | 60.9 deg | ff_hot | met | 60.9 deg | ff_hot | met |
+| bias current after a supply ramp | at least 1 uA | 1.97 uA | 1.35 uA | ss_cold | met | 1.35 uA | ss_cold | met |
+| model against transistors, centre frequency | at most 3% | 1.17% | | tt only | met | 0.06% | tt only | met |
 
-`signoff run signoff/cadbiquad_schematic.toml` runs the same rows and benches with integrator_core from its schematic, as the specification states the centre frequency, the attenuation at +5 MHz, the mismatch run and the noise. There the attenuation at +5 MHz fails at ff_cold with 19.60 dB, because the lead of N1, set for the lag of the drawn core, over-damps the poles at the fast corners (doc/notes/schematic-centre-and-attenuation.md). R sits 0.5% below the value that centred the codes on the drawn core, so that code 0 also centres within 7% of 3 MHz at ss_hot on the schematic.
+`signoff run signoff/cadbiquad_schematic.toml` runs the same rows and benches with integrator_core from its schematic, as the specification states the centre frequency, the attenuation at +5 MHz, the mismatch run and the noise. There the attenuation at +5 MHz fails at ff_cold, because the lead of N1, set for the lag of the drawn core, over-damps the poles at the fast corners (doc/notes/schematic-centre-and-attenuation.md). R sits 0.5% below the value that centred the codes on the drawn core, so that code 0 also centres within 7% of 3 MHz at ss_hot on the schematic.
 
-The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.40 to 1.09 MHz and raised the 1% THD point from 0.08 to 0.57 uA at worst, at 0.779 mW. Its loop gain at 3 MHz is only 5 to 10 in ca1 and ca2, so the copies lag 6 to 12 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.7 degrees, which sets the image rejection. The separation transient counts on each output all that the image puts at 3 MHz, as the image rejection row does, and reads within 0.06 dB of it. The input CAs sit behind 4 kOhm from their pins, which raised the worst mismatch sample from 18.8 to 22.8 dB and the median from 27.4 to 31.2 dB (doc/notes/image-rejection-mismatch.md) and costs 0.9 nA of noise at tt. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
+The drawn core passes its own sign-off, `signoff run signoff/integrator_core.toml`: no DRC error, an LVS match and the core_phase_margin row, with the gate-line fingers of ca1_i and ca1_q in common centroid. The second design of the current amplifier (doc/notes/second-current-amplifier.md) brought the band from 0.21 to 0.83 MHz to 0.40 to 1.09 MHz and raised the 1% THD point from 0.08 to 0.57 uA at worst, at 0.779 mW. Its loop gain at 3 MHz is only 5 to 10 in ca1 and ca2, so the copies lag 6 to 12 degrees; the lead resistors cancel that lag near tt but not at the slow corners, where the drawn core adds lag, and the drawn non-inverting +6 of ca1_i lags the -6 of ca1_q by 2.7 degrees, which sets the image rejection. The separation transient counts on each output all that the image puts at 3 MHz, as the image rejection row does, and reads within 0.06 dB of it. The input CAs sit behind 4 kOhm from their pins, which raised the worst mismatch sample from 18.8 to 22.8 dB and the median from 27.4 to 31.2 dB in the run of commit 371b513 (doc/notes/image-rejection-mismatch.md) and costs 0.9 nA of noise at tt. The layout change of commit f759023 renumbers the extracted devices, so the 40 samples of that run draw another set of parts: worst 25.3 dB, median 30.2 dB, 18 below 30 dB. On the schematic, whose devices keep their names, the same change moved the worst sample from 26.98 to 26.95 dB and left 8 below 30 dB. Noise, the trim step and the trim cover are worse than in the first design. Every bench applies the code of the response bench at each corner (the table of codes in the datasheet). The stability bench also breaks the loop of midrail_ref, with at least 69.5 degrees of margin at every corner. The sign-off prints these rows as measured on the schematic, which is listed as a tool fault in signoff/pending: its netlists hold the extracted core.
 
 ![response at every corner](doc/response_corners.png)
 

@@ -29,3 +29,5 @@ Schematic figures are from `signoff sim -j 1 signoff/cadbiquad.toml response --s
 Attempt 1 meets the centre on the schematic at every corner and is built. The schematic and the drawn core need different damping at the fast corners. Every change that lowers the damping enough to restore the schematic's skirt at ff_cold also lowers it on the drawn core, whose slow and typical corners are already under-damped, and moving the centre of code 6 down at ff_cold costs the drawn core's image rejection there. A lead that tracks the lag of ca1 over the corners, or gate-line wiring short enough that the drawn core lags as the schematic does, would serve both; neither is built. attenuation_5mhz on the schematic stands in signoff/pending with 19.60 dB at ff_cold.
 
 Attempt 1 in the layout: integrator_core passes its own sign-off with the shorter segments (`signoff run signoff/integrator_core.toml`: DRC clean, LVS match, core_phase_margin met, area 91206 um2), and the model filter carries the same resistors.
+
+In the clean-clone run of commit f759023 (`.ci/run`, both configurations) the schematic gives 2.8012 MHz at ss_hot and 19.60 dB at +5 MHz at ff_cold, and the drawn core 20.18 dB at ff_cold with 35.12 dB of image rejection, as the runs above. That run's 40 mismatch samples with the core extracted give 25.31 dB in the worst sample and 18 below 30 dB, against 22.76 dB and 12 in the run of commit 371b513. The shorter segments renumber the extracted devices, so the seeded draws fall on other devices and the samples are other parts. On the schematic, whose devices keep their names, the worst sample went from 26.98 to 26.95 dB with 8 below 30 dB in both runs.

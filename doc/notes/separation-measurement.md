@@ -22,4 +22,4 @@ Runs, `signoff sim -j 1 signoff/cadbiquad.toml separation --corner C --samples 0
 | ff_hot | 33.49 dB | 33.50 dB |
 | ff_cold | 35.03 dB | 35.07 dB |
 
-At ss_cold and ss_hot the same decks run to 30 us and read over the last 10 us give 29.80 and 31.07 dB, so 6 us of settling is enough at 0.25 uA. The separation rows now stand in signoff/pending with the image_rejection row, whose cause they share. The planted fault on ca2_q's coupling sign was caught by separation_typical, which now fails without it. No row that holds without the fault catches it: it takes attenuation_5mhz to 4.8 to 7.6 dB at tt, ff_hot, ss_hot and ff_cold, but at ss_cold the response of code 0 has no lower band edge above 1 MHz, the trim search stops, and the sign-off counts a bench that gives no value as not run. The rows that run at tt alone pass with it (power 0.639 mW) or give no value (model_agreement). The fault is aimed at attenuation_5mhz and listed in signoff/pending.
+At ss_cold and ss_hot the same decks run to 30 us and read over the last 10 us give 29.80 and 31.07 dB, so 6 us of settling is enough at 0.25 uA. The separation rows now stand in signoff/pending with the image_rejection row, whose cause they share. The planted fault on ca2_q's coupling sign was caught by separation_typical, which now fails without it. No row that holds without the fault catches it. In the response bench with the cells of commit 371b513 it takes attenuation_5mhz to 4.8 to 7.6 dB at tt, ff_hot, ss_hot and ff_cold, but at ss_cold the response of code 0 has no lower band edge above 1 MHz, the trim search stops, and the sign-off counts a bench that gives no value as not run. In the sign-off run of commit f759023, with R 0.5% lower, the same happens at ff_cold, with 5.5 to 7.7 dB at the other corners. The rows that run at tt alone pass with it (power 0.639 mW) or give no value (model_agreement). The fault is aimed at attenuation_5mhz and listed in signoff/pending.
