@@ -14,8 +14,8 @@ iim_q mid in_q dc 0 sin(0 {image} 3meg 0 0 180)
 
 * tone and image in separate runs, so that each output's 3 mhz line of the image run is all
 * that the image puts there, the part that the i/q imbalance turns into +3 mhz included.
-* 0.25 ua lies below the 1% thd input at every corner, and at that size the ss_cold state
-* settles within the 6 us that measure.separation skips; 2 ua did not settle in 20 us
+* 0.25 ua lies below the 1% thd input at every corner. At that size 20 us of settling instead of
+* the 6 us that measure.separation skips moved the figure by under 0.05 db at ss_cold and ss_hot
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ The separation rows read 40.84 dB at tt and 35.34 dB at ss_cold in the sign-off 
 
 ## Cause
 
-The bench fed the tone and the image at once, 2 uA each, with the image 60 degrees after the tone, and the measurement divided the +3 MHz part of out_i + j out_q by its -3 MHz part. The I/Q imbalance of the filter turns part of the image into +3 MHz, where it landed on the tone and was counted as tone. The tone's own mirror at -3 MHz was counted as image. The two added with the phase between tone and image, which is arbitrary: started 240 degrees after the tone, the same deck gave 38.71 dB at tt and 39.33 dB at ss_cold. At 2 uA the bench also ran above the 1% THD input of ss_cold and ss_hot, and at ss_cold the gate lines of ca1 were still moving 20 us after the start.
+The bench fed the tone and the image at once, 2 uA each, with the image 60 degrees after the tone, and the measurement divided the +3 MHz part of out_i + j out_q by its -3 MHz part. The I/Q imbalance of the filter turns part of the image into +3 MHz, where it landed on the tone and was counted as tone. The tone's own mirror at -3 MHz was counted as image. The two added with the phase between tone and image, which is arbitrary: started 240 degrees after the tone, the same deck gave 38.71 dB at tt and 39.33 dB at ss_cold. At 2 uA the bench also ran above the 1% THD input of every corner (0.57 to 1.39 uA in the linearity row).
 
 ## Fix
 
